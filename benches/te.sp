@@ -6,9 +6,9 @@
 * ---------------------------------------------------------------------------
 Vdd   vdd 0 {vdd}
 IUN   vdd nb 1.5u
-XMNB  nb  nb  0   0   sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMNB  nb  nb  0   0   sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 IUP   pb  0   1.5u
-XMPB  pb  pb  vdd vdd sg13_lv_pmos w=4u l=2u ad=1.4p as=1.4p pd=8.7u ps=8.7u
+XMPB  pb  pb  vdd vdd sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
 
 * ---------------------------------------------------------------------------
 * Log kind: E on VDD, C held at 0.5 V by a bench servo on B

@@ -1,0 +1,36 @@
+* ---------------------------------------------------------------------------
+* shelt_core.spice  translinear core: compressor, two integrators, expander
+* ---------------------------------------------------------------------------
+* FB is the feedback element's output; the parent joins it to X, and the
+* loop bench opens the integrator feedback there.
+.include shelt_compressor.spice
+.include shelt_integrator.spice
+.include shelt_expander.spice
+
+.subckt shelt_core VDD VSS X FB OUT IB V1 V2
+
+* ---------------------------------------------------------------------------
+* Bias lines
+* ---------------------------------------------------------------------------
+* NB: the unit NMOS diode takes IU from the bias block
+XMNB  IB  IB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XCNB  IB  VSS cparasitic c=20f
+
+* PB: a unit copy of IU into the unit PMOS diode
+XMNP  PB  IB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMPB  PB  PB  VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
+XCPB  PB  VSS cparasitic c=20f
+
+* ---------------------------------------------------------------------------
+* Signal path
+* ---------------------------------------------------------------------------
+XCOMP VDD VSS X   X   IB  PB  shelt_compressor
+XINT1 VDD VSS X   V1  B2  B2  IB  PB  shelt_integrator
+XINT2 VDD VSS B2  V2  B3  B3  IB  PB  shelt_integrator
+XEXP  VDD VSS B3  OUT FB  IB  PB  shelt_expander
+
+* integrator capacitors, 10 pF each, bottom plate on VDD so the states
+* follow the supply as the log voltages do
+XC1   V1  VDD cap_cmim w=81.6u l=81.6u
+XC2   V2  VDD cap_cmim w=81.6u l=81.6u
+.ends shelt_core

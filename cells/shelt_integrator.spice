@@ -1,0 +1,29 @@
+* ---------------------------------------------------------------------------
+* shelt_integrator.spice  lossy log-domain integrator with its level shift
+* ---------------------------------------------------------------------------
+* The capacitor sits in the core. STATE is charged by 2 IU and discharged by
+* the input element and by the level shift, which takes exactly one IU, so
+* the net loss current is IU. OUT and OUTF are joined by the parent; the
+* loop bench opens the shift's active diode there.
+.subckt shelt_integrator VDD VSS IN STATE OUT OUTF NB PB
+
+* input element, E on the capacitor node
+XTA   STATE IN  VSS NB  VDD VSS shelt_te_int
+
+* charge source, 2 units of the PB line; VSD stays above 0.15 V
+XMC1  STATE PB  VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
+XMC2  STATE PB  VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
+
+* level shift down by VEB at IU, as an active diode: its C is held by a
+* one-unit sink and lifted into B by a PMOS follower, because VEB of this
+* kind is near zero and a plain diode would leave the output in triode
+XTS   STATE OUT CS  NB  VDD VSS shelt_te_int
+XMS   CS  NB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMF   VSS CS  OUTF OUTF sg13_lv_pmos w=4u l=0.5u ad=1.4p as=1.4p pd=8.7u ps=8.7u
+XMFB  OUTF PB VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
+
+* wire loads
+XCPS  STATE VSS cparasitic c=30f
+XCPO  OUT VSS cparasitic c=10f
+XCPC  CS  VSS cparasitic c=5f
+.ends shelt_integrator

@@ -1,0 +1,44 @@
+* ---------------------------------------------------------------------------
+* shelt_precharge.spice  replica of the quiescent state, switched onto C1, C2
+* ---------------------------------------------------------------------------
+* At rest both capacitor nodes sit at VLOG + VEB(IU) of the integrator kind.
+* Eight integrator elements at 8 IU make that level with 1/8 of the output
+* resistance, so 20 pF settles within the eight precharge cycles.
+.subckt shelt_precharge VDD VSS VLOG PRE PRE_N V1 V2 IB
+
+* ---------------------------------------------------------------------------
+* Bias, on only while PRE is high
+* ---------------------------------------------------------------------------
+XMEN  IB  PRE NBP VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMNB  NBP NBP VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMNP  PBP NBP VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMPB  PBP PBP VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
+
+* ---------------------------------------------------------------------------
+* Replica at 8 IU
+* ---------------------------------------------------------------------------
+XMS   REP PBP VDD VDD sg13_lv_pmos w=192u ng=24 l=8u ad=65p as=65p pd=390u ps=390u
+XTR1  REP VLOG VSS NBP VDD VSS shelt_te_int
+XTR2  REP VLOG VSS NBP VDD VSS shelt_te_int
+XTR3  REP VLOG VSS NBP VDD VSS shelt_te_int
+XTR4  REP VLOG VSS NBP VDD VSS shelt_te_int
+XTR5  REP VLOG VSS NBP VDD VSS shelt_te_int
+XTR6  REP VLOG VSS NBP VDD VSS shelt_te_int
+XTR7  REP VLOG VSS NBP VDD VSS shelt_te_int
+XTR8  REP VLOG VSS NBP VDD VSS shelt_te_int
+
+* ---------------------------------------------------------------------------
+* Switches onto the capacitor nodes
+* ---------------------------------------------------------------------------
+* transmission gates; the PMOS carries the 0.7 to 1.1 V levels, and small
+* devices keep the charge they inject under 1 mV on 10 pF
+XSN1  REP PRE   V1  VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XSP1  REP PRE_N V1  VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XSN2  REP PRE   V2  VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XSP2  REP PRE_N V2  VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+
+* wire loads
+XCPR  REP VSS cparasitic c=20f
+XCPN  NBP VSS cparasitic c=10f
+XCPP  PBP VSS cparasitic c=10f
+.ends shelt_precharge
