@@ -1,0 +1,125 @@
+# ---------------------------------------------------------------------------
+# acfigures.tcl  cutoff and phase margin from ngspice wrdata tables
+# ---------------------------------------------------------------------------
+# wrdata writes one "freq value" pair per vector: for a complex vector the
+# pair is "freq real imag". Rows must rise in frequency.
+
+namespace eval acfigures {}
+
+proc acfigures::read_table {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set rows {}
+    set lineno 0
+    foreach line [split $text \n] {
+        incr lineno
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] < 3} {
+            error "line $lineno of $path has [llength $fields] fields, not 3"
+        }
+        foreach field [lrange $fields 0 2] {
+            if {![string is double -strict $field]} {
+                error "line $lineno of $path is not numeric"
+            }
+        }
+        lassign $fields freq re im
+        if {[llength $rows] && $freq <= [lindex $rows end 0]} {
+            error "line $lineno of $path does not rise in frequency"
+        }
+        lappend rows [list $freq $re $im]
+    }
+    if {[llength $rows] < 10} {
+        error "$path holds only [llength $rows] rows"
+    }
+    return $rows
+}
+
+# -3 dB point against the first (lowest-frequency) row, log interpolation
+proc acfigures::cutoff {rows} {
+    lassign [lindex $rows 0] f0 re0 im0
+    set reference [expr {hypot($re0, $im0)}]
+    if {$reference <= 0} {
+        error "zero response at the first frequency"
+    }
+    set target [expr {$reference / sqrt(2.0)}]
+    set previous {}
+    foreach row $rows {
+        lassign $row freq re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude < $target} {
+            if {$previous eq ""} {
+                error "response starts below its own -3 dB level"
+            }
+            lassign $previous fa ma
+            set ratio [expr {log($ma / $target) / log($ma / $magnitude)}]
+            return [expr {exp(log($fa) + $ratio * (log($freq) - log($fa)))}]
+        }
+        set previous [list $freq $magnitude]
+    }
+    error "no -3 dB point within the sweep"
+}
+
+# Phase margin of a loop gain T = re + j im, taken as 180 + arg(T) at the
+# first fall through |T| = 1. A table whose low-frequency real part is
+# negative (the returned signal itself, inverted) is read as negative feedback.
+proc acfigures::phase_margin {rows} {
+    lassign [lindex $rows 0] f0 re0 im0
+    if {hypot($re0, $im0) <= 1.0} {
+        error "loop gain is below one at the lowest frequency"
+    }
+    set pi [expr {acos(-1)}]
+    set previous {}
+    set unwrapped {}
+    foreach row $rows {
+        lassign $row freq re im
+        set magnitude [expr {hypot($re, $im)}]
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$unwrapped ne ""} {
+            while {$phase - $unwrapped > 180} { set phase [expr {$phase - 360}] }
+            while {$phase - $unwrapped < -180} { set phase [expr {$phase + 360}] }
+        }
+        set unwrapped $phase
+        if {$magnitude <= 1.0 && $previous ne ""} {
+            lassign $previous fa ma pa
+            set ratio [expr {log($ma) / log($ma / $magnitude)}]
+            set crossing [expr {exp(log($fa) + $ratio * (log($freq) - log($fa)))}]
+            set phase_at [expr {$pa + $ratio * ($phase - $pa)}]
+            set reference [expr {$re0 < 0 ? 180.0 : 0.0}]
+            set margin [expr {180.0 + $phase_at - $reference}]
+            while {$margin > 180} { set margin [expr {$margin - 360}] }
+            while {$margin <= -180} { set margin [expr {$margin + 360}] }
+            return [list $margin $crossing]
+        }
+        set previous [list $freq $magnitude $phase]
+    }
+    error "no unity-gain crossing within the sweep"
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "acfigures.tcl"} {
+    if {[llength $argv] != 2 || [lindex $argv 0] ni {cutoff margin}} {
+        puts stderr "usage: acfigures.tcl cutoff|margin FILE"
+        exit 1
+    }
+    lassign $argv what path
+    if {[catch {
+        set rows [acfigures::read_table $path]
+        if {$what eq "cutoff"} {
+            puts "cutoff_hz = [acfigures::cutoff $rows]"
+        } else {
+            lassign [acfigures::phase_margin $rows] margin crossing
+            puts "margin_deg = $margin"
+            puts "crossing_hz = $crossing"
+        }
+    } message]} {
+        puts stderr "acfigures: $message"
+        exit 1
+    }
+}
