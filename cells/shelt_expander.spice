@@ -15,8 +15,8 @@ XTE4  VDD IN  OUT NB  PB  VDD VSS shelt_te
 * feedback element into X
 XTF   VDD IN  FB  NB  PB  VDD VSS shelt_te
 
-* load, 5 kohm rppd; 0.5 V at 100 uA
-XRL   OUT VSS VSS rppd w=2u l=37.5u b=0
+* load
+XRL   OUT VSS shelt_load
 
 * wire loads
 XCPO  OUT VSS cparasitic c=50f

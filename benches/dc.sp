@@ -1,0 +1,63 @@
+* dc.sp  DC transfer, sense node and headroom margins of the whole front end
+.include ../cells/shelt.spice
+.include include/seq_ready.spice
+.option method=gear reltol=1e-4
+
+* ---------------------------------------------------------------------------
+* Supply, control pins and source
+* ---------------------------------------------------------------------------
+Vdd   vdd  0    {vdd}
+VPD   pdin 0    0
+RPD   pdin pd   1k
+VCLK  clkin 0   0
+RCLK  clkin clk 100
+ISRC  sense 0   1u
+RSRC  sense 0   10meg
+CSRC  sense 0   2p
+COUT  out  0    1p
+XDUT  vdd  0    sense out pd clk ready shelt
+
+* reference copy of the load, to turn OUT back into a current
+IREF  0    rref 100u
+XREF  rref 0    shelt_load
+
+.control
+set num_threads=1
+op
+let rload = v(rref) / 100u
+
+let currents = vector(8)
+let currents[0] = 200n
+let currents[1] = 500n
+let currents[2] = 1u
+let currents[3] = 3u
+let currents[4] = 10u
+let currents[5] = 20u
+let currents[6] = 30u
+let currents[7] = 50u
+
+let k = 0
+while k < 8
+  let isrc = currents[k]
+  alter ISRC dc = $&isrc
+  op
+  let iin = isrc + 0.4 / 10e6
+  let iout = v(out) / rload
+  let transfer = 100 * abs(iout / (2 * iin) - 1)
+  let sense = 1000 * abs(v(sense) - 0.4)
+  let xmargin = 1000 * (v(xdut.x) - 0.55)
+  let v1margin = 1000 * ({vdd} - v(xdut.v1) - 0.15)
+  let v2margin = 1000 * ({vdd} - v(xdut.v2) - 0.15)
+  let outmargin = 1000 * (0.5 - v(out))
+  let cgg = v(xdut.servo)
+  echo "transfer_err_pct = $&transfer"
+  echo "sense_err_mv = $&sense"
+  echo "x_margin_mv = $&xmargin"
+  echo "v1_margin_mv = $&v1margin"
+  echo "v2_margin_mv = $&v2margin"
+  echo "out_margin_mv = $&outmargin"
+  echo "cgg_v = $&cgg"
+  let k = k + 1
+end
+.endc
+.end
