@@ -5,7 +5,7 @@
 Vdd   vdd 0 {vdd}
 IIB   vdd ib 1.5u
 IIN   x   0  1u
-XCORE vdd 0 x x out ib v1 v2 shelt_core
+XCORE vdd 0 x x x out ib v1 v2 b2 b2 b3 b3 shelt_core
 
 .control
 set num_threads=1
@@ -26,8 +26,8 @@ while k < 6
   let vx = v(x)
   let vv1 = v(v1)
   let vv2 = v(v2)
-  let vb2 = v(xcore.b2)
-  let vb3 = v(xcore.b3)
+  let vb2 = v(b2)
+  let vb3 = v(b3)
   let iout = v(out)/5000
   echo "iin=$&iin gain=$&gain x=$&vx v1=$&vv1 v2=$&vv2 b2=$&vb2 b3=$&vb3 idd=" 
   print -i(Vdd)

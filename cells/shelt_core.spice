@@ -1,13 +1,15 @@
 * ---------------------------------------------------------------------------
 * shelt_core.spice  translinear core: compressor, two integrators, expander
 * ---------------------------------------------------------------------------
-* FB is the feedback element's output; the parent joins it to X, and the
-* loop bench opens the integrator feedback there.
+* Each loop of the core closes through a pair of ports that the parent
+* joins: X with XB (compressor diode), X with FB (filter feedback), B2 with
+* B2F and B3 with B3F (the level shifts' active diodes). The loop bench
+* opens one pair at a time.
 .include shelt_compressor.spice
 .include shelt_integrator.spice
 .include shelt_expander.spice
 
-.subckt shelt_core VDD VSS X FB OUT IB V1 V2
+.subckt shelt_core VDD VSS X XB FB OUT IB V1 V2 B2 B2F B3 B3F
 
 * ---------------------------------------------------------------------------
 * Bias lines
@@ -24,9 +26,9 @@ XCPB  PB  VSS cparasitic c=20f
 * ---------------------------------------------------------------------------
 * Signal path
 * ---------------------------------------------------------------------------
-XCOMP VDD VSS X   X   IB  PB  shelt_compressor
-XINT1 VDD VSS X   V1  B2  B2  IB  PB  shelt_integrator
-XINT2 VDD VSS B2  V2  B3  B3  IB  PB  shelt_integrator
+XCOMP VDD VSS X   XB  IB  PB  shelt_compressor
+XINT1 VDD VSS XB  V1  B2  B2F IB  PB  shelt_integrator
+XINT2 VDD VSS B2  V2  B3  B3F IB  PB  shelt_integrator
 XEXP  VDD VSS B3  OUT FB  IB  PB  shelt_expander
 
 * integrator capacitors, 10 pF each, bottom plate on VDD so the states

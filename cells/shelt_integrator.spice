@@ -19,8 +19,12 @@ XMC2  STATE PB  VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=4
 * kind is near zero and a plain diode would leave the output in triode
 XTS   STATE OUT CS  NB  VDD VSS shelt_te_int
 XMS   CS  NB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+
+* dominant pole of the active diode: gm of the shift at IU into 1.2 pF puts
+* its crossing near 6 MHz, under the follower and output-gate poles
+XCC   CS  VSS cap_cmim w=28u l=28u
 XMF   VSS CS  OUTF OUTF sg13_lv_pmos w=4u l=0.5u ad=1.4p as=1.4p pd=8.7u ps=8.7u
-XMFB  OUTF PB VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
+XMFB  OUTF PB  VDD VDD sg13_lv_pmos w=72u ng=9 l=8u ad=24p as=24p pd=145u ps=145u
 
 * wire loads
 XCPS  STATE VSS cparasitic c=30f

@@ -9,33 +9,34 @@
 
 * output device, 20 fingers of 2u so one finger is the replica; weak
 * inversion to about 2 uA, moderate inversion at 50 uA
-XM0   C   G   E   E   sg13_lv_pmos w=80u ng=20 l=2u ad=8.0p as=8.8p pd=80u ps=84u
+XM0   C   G   E   E   sg13_lv_pmos w=40u ng=20 l=1u ad=8.0p as=8.8p pd=80u ps=84u
 
 * replica finger, 1/20 of the output; its source sits on VDD, not on E, so
 * that E and C carry the same current (E is on VDD wherever this kind is used)
-XMR   R   G   VDD VDD sg13_lv_pmos w=4u  l=2u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMR   R   G   VDD VDD sg13_lv_pmos w=2u  l=1u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
 * follower in the isolated p-well, bulk on its own source for unity gain
 XMF   VDD B   SF  SF  sg13_lv_nmos w=20u l=0.5u ad=6.8p as=6.8p pd=41u ps=41u
 
-* level shift of IUP x RS (0.2 V at tt) lifts VEB so the compressor diode
-* keeps its drain in saturation at 100 nA
-XRS   G   SF  VSS rppd w=0.5u l=32.5u b=3
-XMU   G   PB  VDD VDD sg13_lv_pmos w=48u ng=6 l=8u ad=16p as=16p pd=97u ps=97u
+* level shift of about 6 IU x RS (0.2 V at tt) lifts VEB so the compressor diode
+* keeps its drain in saturation at 100 nA; RS is wide so its mismatch stays
+* under 0.2 mV, and low so that RS with the gate load sits near 25 MHz
+XRS   G   SF  VSS rppd w=2u l=43u b=3
+XMU   G   PB  VDD VDD sg13_lv_pmos w=72u ng=9 l=4u ad=24p as=24p pd=145u ps=145u
 
-* follower sink: 6 units of IU, of which 2 return through RS, so the
+* follower sink: 10 units of IU, of which 6 return through RS, so the
 * follower runs at 4 IU (6 uA at tt) for its noise
-XMB   SF  NB  VSS VSS sg13_lv_nmos w=12u ng=6 l=8u ad=4.1p as=4.1p pd=25u ps=25u
+XMB   SF  NB  VSS VSS sg13_lv_nmos w=20u ng=10 l=8u ad=6.8p as=6.8p pd=41u ps=41u
 
-* predistortion: replica current x 4 added to the follower, which lifts VGS
-* of the follower as the output leaves weak inversion; L = 6u keeps DIBL
-* of the weak-inversion mirror small
+* predistortion: the replica current, mirrored 16 times, is added to the
+* follower, which lifts its VGS as the output leaves weak inversion;
+* L = 6u keeps DIBL of the weak-inversion mirror small
 XMD   R   R   VSS VSS sg13_lv_nmos w=1u  l=6u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XMM   SF  R   VSS VSS sg13_lv_nmos w=16u ng=16 l=6u ad=5.4p as=5.4p pd=33u ps=33u
 
 * compensation from B to the output gate, larger than the gate load so the
 * gate follows B above the follower's pole
-XCC   B   G   cap_cmim w=10u l=10u
+XCC   B   G   cap_cmim w=16u l=16u
 
 * wire loads
 XCPG  G   VSS cparasitic c=5f

@@ -68,12 +68,22 @@ proc acfigures::cutoff {rows} {
 }
 
 # Phase margin of a loop gain T = re + j im, taken as 180 + arg(T) at the
-# first fall through |T| = 1. A table whose low-frequency real part is
+# first fall through |T| = 1; a loop whose gain never exceeds one returns
+# 180 degrees at zero frequency. A table whose low-frequency real part is
 # negative (the returned signal itself, inverted) is read as negative feedback.
 proc acfigures::phase_margin {rows} {
     lassign [lindex $rows 0] f0 re0 im0
+    set peak 0.0
+    foreach row $rows {
+        set peak [expr {max($peak, hypot([lindex $row 1], [lindex $row 2]))}]
+    }
+    if {$peak <= 1.0} {
+        # no unity-gain crossing: stable by the small-gain argument, and the
+        # margin is reported as 180 with a crossing frequency of zero
+        return [list 180.0 0.0]
+    }
     if {hypot($re0, $im0) <= 1.0} {
-        error "loop gain is below one at the lowest frequency"
+        error "loop gain rises through one above the lowest frequency"
     }
     set pi [expr {acos(-1)}]
     set previous {}
