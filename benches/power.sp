@@ -1,0 +1,37 @@
+* power.sp  supply current at 10 uA and in power-down with the clock running
+.include ../cells/shelt.spice
+.include ../build/seq/shelt_sequencer_gates.spice
+.option method=gear reltol=1e-4
+
+* ---------------------------------------------------------------------------
+* Supply, clock, power-down and source
+* ---------------------------------------------------------------------------
+* The sequencer is its synthesised netlist of kit cells, simulated as
+* transistors on the same VDD, so its clock and leakage current count.
+* PD stays high for 5 us with the clock running, then falls.
+Vdd   vdd  0    {vdd}
+VCLK  clkin 0   pulse(0 {vdd} 50n 1n 1n 49n 100n)
+RCLK  clkin clk 100
+VPD   pdin 0    pwl(0 {vdd} 5u {vdd} 5.002u 0)
+RPD   pdin pd   1k
+ISRC  src  0    10u
+RSRC  src  0    10meg
+CSRC  src  0    2p
+VSNS  sense src 0
+COUT  out  0    1p
+XDUT  vdd  0    sense out pd clk ready shelt
+
+.control
+set num_threads=1
+tran 2n 15u 0 5n
+let ivdd = -i(Vdd)
+let iin = i(VSNS)
+let icore = ivdd - iin
+meas tran ipd avg icore from=2u to=5u
+meas tran ion avg icore from=13u to=15u
+let ipd_ua = ipd * 1e6
+let idd_ua = ion * 1e6
+echo "ipd_ua = $&ipd_ua"
+echo "idd_ua = $&idd_ua"
+.endc
+.end
