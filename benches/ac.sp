@@ -22,7 +22,7 @@ foreach cur 1u 3u 10u 30u
   op
   ac dec 50 1e4 3e7
   let response = v(out)
-  wrdata ac_$cur.dat response
+  wrdata ac_{$cur}.dat response
   destroy all
 end
 .endc

@@ -23,25 +23,11 @@ XREF  rref 0    shelt_load
 
 .control
 set num_threads=1
-op
-let rload = v(rref) / 100u
-
-let currents = vector(8)
-let currents[0] = 200n
-let currents[1] = 500n
-let currents[2] = 1u
-let currents[3] = 3u
-let currents[4] = 10u
-let currents[5] = 20u
-let currents[6] = 30u
-let currents[7] = 50u
-
-let k = 0
-while k < 8
-  let isrc = currents[k]
-  alter ISRC dc = $&isrc
+foreach isrc 200n 500n 1u 3u 10u 20u 30u 50u
+  alter ISRC dc = $isrc
   op
-  let iin = isrc + 0.4 / 10e6
+  let rload = v(rref) / 100u
+  let iin = $isrc + 0.4 / 10e6
   let iout = v(out) / rload
   let transfer = 100 * abs(iout / (2 * iin) - 1)
   let sense = 1000 * abs(v(sense) - 0.4)
@@ -57,7 +43,6 @@ while k < 8
   echo "v2_margin_mv = $&v2margin"
   echo "out_margin_mv = $&outmargin"
   echo "cgg_v = $&cgg"
-  let k = k + 1
 end
 .endc
 .end

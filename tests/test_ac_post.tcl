@@ -31,5 +31,5 @@ check "single value fails" [catch {ac_post::spread {1e6}}]
 check "garbage fails"      [catch {ac_post::spread {1e6 abc}}]
 check "zero fails"         [catch {ac_post::spread {1e6 0}}]
 
-puts "$passes passed, $failures failed"
+puts "$passes checks passed, $failures failed"
 exit [expr {$failures > 0}]

@@ -94,5 +94,5 @@ check "garbled file fails"       [catch {acfigures::read_table [file join $root 
 check "no crossing fails"        [catch {acfigures::phase_margin [response 0.5 {1e3}]}]
 check "no cutoff fails"          [catch {acfigures::cutoff [response 1.0 {1e12}]}]
 
-puts "$passes passed, $failures failed"
+puts "$passes checks passed, $failures failed"
 exit [expr {$failures > 0}]

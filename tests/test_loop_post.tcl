@@ -24,5 +24,5 @@ check "negative wins"  [expr {[lindex [loop_post::lowest {a 12 b -5}] 1] == -5}]
 check "empty fails"    [catch {loop_post::lowest {}}]
 check "garbage fails"  [catch {loop_post::lowest {a 50 b nan-ish}}]
 
-puts "$passes passed, $failures failed"
+puts "$passes checks passed, $failures failed"
 exit [expr {$failures > 0}]

@@ -59,5 +59,5 @@ check "garbled file fails" [catch {sinefit::read_samples [file join $root tests 
 check "short window fails" [catch {sinefit::fit $samples 1e5 10e-6 12e-6}]
 check "empty window fails" [catch {sinefit::fit $samples 1e5 50e-6 60e-6}]
 
-puts "$passes passed, $failures failed"
+puts "$passes checks passed, $failures failed"
 exit [expr {$failures > 0}]

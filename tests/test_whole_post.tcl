@@ -36,5 +36,5 @@ for {set k 0} {$k <= 26000} {incr k} {
 lassign [sinefit::fit $samples 1e5 22e-6 52e-6] amplitude offset
 check "bench window 5% low"   [expr {abs([whole_post::gain_error $amplitude] - 5) < 0.05}]
 
-puts "$passes passed, $failures failed"
+puts "$passes checks passed, $failures failed"
 exit [expr {$failures > 0}]
