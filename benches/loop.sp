@@ -50,9 +50,7 @@ set points = ( 0 200n 50u )
 foreach point $points
   alter ISRC dc = $point
   op
-  let j = 1
-  while j <= 6
-    set index = "$&j"
+  foreach index 1 2 3 4 5 6
     set name = $names[$index]
     set anode = $anodes[$index]
     set bnode = $bnodes[$index]
@@ -74,7 +72,6 @@ foreach point $points
     let tvc = {$vplot}.tv
     let tloop = (tvc * ti - 1) / (tvc + ti + 2)
     wrdata loop_{$name}_{$point}.dat tloop
-    let j = j + 1
   end
 end
 .endc
