@@ -18,10 +18,15 @@
 XMNB  IB  IB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XCNB  IB  VSS cparasitic c=20f
 
+* bias-line filters: the noise of the bias block and of the line diodes
+* would otherwise move every source of the core together
+XCFN  IB  VSS cap_cmim w=40u l=40u
+
 * PB: a unit copy of IU into the unit PMOS diode
 XMNP  PB  IB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XMPB  PB  PB  VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
 XCPB  PB  VSS cparasitic c=20f
+XCFP  PB  VDD cap_cmim w=40u l=40u
 
 * ---------------------------------------------------------------------------
 * Signal path
