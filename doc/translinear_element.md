@@ -1,0 +1,42 @@
+# SHELT translinear element and level plan
+
+## 1 Element
+
+Every exponential device of the filter is a translinear element (TE) with terminals E, B and C. Its output device is a PMOS whose n-well is tied to its source E, and whose gate is driven from B through an NMOS follower. The follower sits in the kit's isolated p-well with its bulk on its own source, so the incremental gain from B to the gate is one, and its VGS subtracts from the output device's VSG. The follower's shift therefore opposes the output VSG, which is what lets the element work at 1.08 V. The published element stacks two VSG in the same direction and needs about 1 V.
+
+A compensation capacitor from B to the output gate (cap_cmim) makes the gate follow B above the follower's pole, as in "A Translinear, Log-Domain FPAA on Standard CMOS Technology" (IEEE JSSC, 2012), Section II-B.
+
+Two kinds are used. They differ in follower density, so their VEB differ by about 0.25 V, and each kind appears rising and falling equally often in the loop from the compressor to the expander, so the difference cancels in the DC gain.
+
+| Kind | Used in | Output device | Follower | Extra |
+|------|---------|---------------|----------|-------|
+| log (shelt_te) | compressor, 4 expander elements, feedback element | 40u/1u in 20 fingers | 20u/0.5u at 4 IU | replica finger, predistortion mirror x16, level shift 6 IU x 22 kohm |
+| integrator (shelt_te_int) | input and level-shift elements of both integrators, precharge replica | 20u/1u in 10 fingers | 1u/2u at IU | none |
+
+The log kind spans 200 nA to 50 uA and leaves weak inversion above a few microamperes. One finger of its output device (1/20) is a replica whose current, mirrored 16 times, is added to the follower's current. The follower's VGS then rises with the output current and lifts the output device's VSG faster than VEB, which is the predistortion of the published element, made with a mirrored copy of the element's own current. The replica's source is on VDD rather than on E, so E and C carry the same current. This kind is only used with E on VDD.
+
+The integrator kind runs within a decade of IU, where its output device stays in weak inversion, so it carries no predistortion chain and its E and C currents are equal by construction.
+
+## 2 Measured VEB
+
+The table below gives VEB from the te bench on the schematic (`signoff sim signoff/shelt.toml te --corner CORNER`), with the deviation of ln(IC) from a least-squares line over 200 nA to 50 uA and the slope of that line.
+
+| Corner | 200 nA | 1 uA | 10 uA | 50 uA | Deviation | Slope | Integrator kind at IU |
+|--------|--------|------|-------|-------|-----------|-------|-----------------------|
+| tt     | 0.245 V | 0.298 V | 0.370 V | 0.433 V | 25 % | 32.8 mV | -0.007 V |
+| slow   | 0.275 V | 0.323 V | 0.390 V | 0.451 V | 33 % | 30.7 mV | +0.001 V |
+| fast   | 0.191 V | 0.262 V | 0.347 V | 0.414 V | 15 % | 38.9 mV | -0.034 V |
+
+The deviation from a pure exponential stays large at the top of the range. It does not set the DC gain or the cutoff, because the compressor, the feedback element and the expander elements are identical and run at the same current at rest, so their law cancels, and the integrator elements stay near IU. It matters for large-signal distortion, which the model carries.
+
+## 3 Level plan
+
+The levels are held with VDD emitters and two kinds of element, not with an emitter rail. The log kind's VEB at 50 uA is 0.45 V at the slow corner, so X stays near 1.08 - 0.45 = 0.63 V, above the 0.55 V that the common gate needs, and the emitter rail is not needed.
+
+The capacitor nodes sit at VDD - VEB,log(IIN/2) + VEB,int(IU). With the log kind at 0.19 V or more at 100 nA (fast corner) and the integrator kind near 0 V at IU, they stay 0.19 V or more below VDD, above the 0.15 V that the charge sources need. The dc bench prints these margins at every input current.
+
+The level shifts between the integrators are integrator-kind elements connected as active diodes (a PMOS follower from C to B), because the integrator kind's VEB is near zero and a plain diode would leave its output device without drain voltage.
+
+## 4 Layout note on the isolated p-well
+
+Every element's follower is an NMOS with its bulk on its source, which needs the kit's isolated p-well (a p-well inside an n-type isolation ring over the buried n-layer). In the drawn core each follower needs its own isolated well, tied to its source, with the isolation ring tied to VDD. Magic's extraction of the kit may not recognise a separately tied p-well and may merge it with the substrate, which would make LVS of the core fail (risk R6 of the plan). A one-element layout must be extracted through `signoff extract` before the core is drawn. The schematic does not yet model the well-to-isolation capacitance on the follower's source, which is estimated at 5 fF in the element's wire load.
