@@ -1,0 +1,110 @@
+// ---------------------------------------------------------------------------
+// shelt_sequencer.sv  wake-up sequencer of the SHELT front end
+// ---------------------------------------------------------------------------
+`timescale 1ns / 1ps
+
+module shelt_sequencer (
+  input  logic clk,
+  input  logic pd,
+  output logic bias_en,
+  output logic pre,
+  output logic ready
+);
+
+  // State codes
+  // The sequence steps through a Gray code, so each output decode sees one
+  // bit change at a time. Codes 100, 101 and 111 are unused.
+  localparam logic [2:0] OFF       = 3'b000;
+  localparam logic [2:0] BIAS      = 3'b001;
+  localparam logic [2:0] PRECHARGE = 3'b011;
+  localparam logic [2:0] SETTLE    = 3'b010;
+  localparam logic [2:0] READY     = 3'b110;
+
+  // Cycles per state
+  localparam int BIAS_CYCLES      = 16;
+  localparam int PRECHARGE_CYCLES = 8;
+  localparam int SETTLE_CYCLES    = 10;
+
+  logic       pd_n;
+  logic       sync_first;
+  logic       released;
+  logic       clock_enable;
+  logic       gated_clk;
+  logic [2:0] state, next_state;
+  logic [3:0] count, next_count;
+
+  // One reset inverter
+  assign pd_n = ~pd;
+
+  // PD release synchroniser
+  // The two stages are the SYNC state: the state register leaves OFF on the
+  // third clock edge after PD falls.
+  always_ff @(posedge clk or negedge pd_n)
+    if (!pd_n) begin
+      sync_first <= 1'b0;
+      released   <= 1'b0;
+    end else begin
+      sync_first <= 1'b1;
+      released   <= sync_first;
+    end
+
+  // Clock gate
+  // The kit cell sg13g2_lgcp_1 is instantiated here and its own Verilog model
+  // is compiled with this file in Icarus. In OFF only the synchroniser sees
+  // the clock.
+  assign clock_enable = released | (state != OFF);
+
+  sg13g2_lgcp_1 clock_gate (
+    .GCLK (gated_clk),
+    .CLK  (clk),
+    .GATE (clock_enable)
+  );
+
+  // State register and cycle counter
+  always_ff @(posedge gated_clk or negedge pd_n)
+    if (!pd_n) begin
+      state <= OFF;
+      count <= 4'd0;
+    end else begin
+      state <= next_state;
+      count <= next_count;
+    end
+
+  always_comb begin
+    next_state = state;
+    next_count = count + 4'd1;
+    case (state)
+      OFF: begin
+        next_count = 4'd0;
+        if (released) next_state = BIAS;
+      end
+      BIAS:
+        if (count == 4'(BIAS_CYCLES - 1)) begin
+          next_state = PRECHARGE;
+          next_count = 4'd0;
+        end
+      PRECHARGE:
+        if (count == 4'(PRECHARGE_CYCLES - 1)) begin
+          next_state = SETTLE;
+          next_count = 4'd0;
+        end
+      SETTLE:
+        if (count == 4'(SETTLE_CYCLES - 1)) begin
+          next_state = READY;
+          next_count = 4'd0;
+        end
+      READY:
+        next_count = 4'd0;
+      default: begin
+        next_state = OFF;
+        next_count = 4'd0;
+      end
+    endcase
+  end
+
+  // Outputs
+  assign bias_en = (state == BIAS) | (state == PRECHARGE) | (state == SETTLE) | (state == READY);
+  assign pre     = (state == PRECHARGE);
+  assign ready   = (state == READY);
+
+endmodule

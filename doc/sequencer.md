@@ -1,0 +1,61 @@
+# SHELT wake-up sequencer
+
+## 1 Design
+
+The sequencer releases the analog blocks one after another when PD falls, counting cycles of the 10 MHz clock. The release of PD passes through two flip-flops, which form the SYNC state. A state register and a 4-bit cycle counter then step through BIAS, PRECHARGE and SETTLE into READY. PD resets every flip-flop asynchronously, so asserting it returns the sequencer to OFF at once with every output low.
+
+The state register and the counter are clocked through the kit clock gate sg13g2_lgcp_1. Its enable is high when the synchroniser has released or the state is not OFF, so in OFF only the two synchroniser flip-flops and the clock gate see the clock. The RTL instantiates the kit cell, and Icarus compiles it from the kit's own Verilog model.
+
+The ports are listed in the table below.
+
+| Port    | Direction | Function                                          |
+|---------|-----------|---------------------------------------------------|
+| clk     | input     | 10 MHz clock, may run in power-down               |
+| pd      | input     | power-down, asserted high, asynchronous           |
+| bias_en | output    | enables the bias block                            |
+| pre     | output    | drives C1 and C2 to the replica levels            |
+| ready   | output    | OUT is valid                                      |
+
+## 2 States
+
+The states, their codes and their outputs are given in the table below. The codes follow a Gray sequence, so each output decode sees one bit change at a time. An unused code drives every output low and goes to OFF on the next clock edge. Because the synchroniser has already released, the sequence then restarts at BIAS.
+
+| State     | Code | Cycles | bias_en | pre | ready |
+|-----------|------|--------|---------|-----|-------|
+| OFF       | 000  |        | 0       | 0   | 0     |
+| SYNC      | 000  | 2      | 0       | 0   | 0     |
+| BIAS      | 001  | 16     | 1       | 0   | 0     |
+| PRECHARGE | 011  | 8      | 1       | 1   | 0     |
+| SETTLE    | 010  | 10     | 1       | 0   | 0     |
+| READY     | 110  |        | 1       | 0   | 1     |
+| unused    | 100, 101, 111 | 1 | 0     | 0   | 0     |
+
+READY rises on the 37th rising clock edge after PD falls, 3.6 us to 3.7 us after the fall.
+
+## 3 Views
+
+The sequencer has three views, built by the targets in the table below. Both SPICE views define the subcircuit `shelt_sequencer VDD VSS CLK PD BIAS_EN PRE PRE_N READY`, with the kit output cells sg13g2_buf_2 on BIAS_EN and PRE, sg13g2_inv_1 on PRE_N and sg13g2_buf_4 on READY, so a bench can include either.
+
+| View       | File                                   | Target           |
+|------------|----------------------------------------|------------------|
+| RTL        | rtl/shelt_sequencer.sv                 | make sequencer   |
+| d_cosim    | cells/shelt_sequencer_cosim.spice      | make seq-vvp     |
+| gate level | build/seq/shelt_sequencer_gates.spice  | make seq-gates   |
+
+In the d_cosim view the RTL runs in Icarus (simulation="ivlng"). The model names its compiled RTL as `$ROOT/build/seq/shelt_sequencer.vvp`. The sign-off tool replaces $ROOT with the project's root, stops with an error if the file is missing, and links the file into each run folder. A relative path fails, because the run folders are elsewhere, and the view does not run in a plain ngspice session. The bridge settings are given in the table below.
+
+| Bridge     | Setting                          | Reason                                                           |
+|------------|----------------------------------|------------------------------------------------------------------|
+| adc_bridge | in_low = in_high = 0.6 V         | one threshold at half the 1.2 V supply, so no edge passes through an unknown level, which Icarus would count as a second clock edge |
+| adc_bridge | rise and fall delay 50 ps        | about the input delay of a kit cell                              |
+| d_cosim    | delay 200 ps                     | about the clock-to-output delay of a kit flip-flop               |
+| dac_bridge | out_high = vdd, out_undef = vdd/2 | the output cells see a full swing at every corner, and an unknown output shows as a mid-rail level |
+| dac_bridge | rise and fall time 100 ps        | the edge of a kit gate into a light load, so the output cells draw their real crossover current |
+
+The gate-level view is synthesised by Yosys onto the kit cells at the typical Liberty corner, with FSM extraction off so that the codes above are kept. scripts/blif_to_spice.tcl turns the mapped BLIF into the subcircuit, with each cell's pins in the order of the kit's SPICE netlist and 1 fF of wire load for each cell pin on a net.
+
+## 4 Verification
+
+The Icarus testbench compares the outputs at every falling clock edge with a reference that counts the clock edges seen with PD low. It runs 600 PD pulses of random length from a fixed seed, including pulses and releases shorter than the synchroniser, PD asserted in every state and runs into READY. It also checks that the outputs are low 1 ns after PD rises, that READY rises 3.6 us to 3.7 us after PD falls, and that the gated clock does not run while PD is high. The reset test starts with every register unknown and PD high, and counts unknown outputs after two cycles. Each unused code is then deposited on the state register. A bench that misses part of its plan stops with an error and prints no figure.
+
+`make sequencer` also runs the bench against a reference whose BIAS phase is one cycle short, and fails unless the checker reports failures.
