@@ -11,7 +11,35 @@ SEQ          := build/seq
 SEQ_RTL      := rtl/shelt_sequencer.sv
 SEQ_PORTS    := VDD VSS CLK PD BIAS_EN PRE PRE_N READY
 
-.PHONY: sequencer seq-vvp seq-gates seq-gates-test
+.PHONY: build whole te wakeup tests sequencer seq-vvp seq-gates seq-gates-test
+
+# ---------------------------------------------------------------------------
+# Main job and build
+# ---------------------------------------------------------------------------
+build: seq-vvp seq-gates
+
+whole: build
+	signoff sim signoff/shelt.toml whole --corner tt
+
+te:
+	for corner in tt slow fast; do signoff sim signoff/shelt.toml te --corner $$corner || exit 1; done
+
+# Wake-up at the ends of the input range, every corner; the figures are kept
+# in runs/wakeup.txt, failures too.
+wakeup: build
+	mkdir -p runs
+	: > runs/wakeup.txt
+	for current in 200n 50u; do \
+	    for corner in tt slow fast; do \
+	        echo "== $$current $$corner" >> runs/wakeup.txt; \
+	        signoff sim signoff/shelt.toml wakeup --corner $$corner --at iwake=$$current >> runs/wakeup.txt 2>&1 \
+	            || echo "run failed" >> runs/wakeup.txt; \
+	    done; \
+	done
+	cat runs/wakeup.txt
+
+tests:
+	for test in tests/test_*.tcl tests/*.test; do tclsh $$test || exit 1; done
 
 # ---------------------------------------------------------------------------
 # Sequencer

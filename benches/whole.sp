@@ -6,14 +6,15 @@
 * ---------------------------------------------------------------------------
 * Supply, clock, power-down and source
 * ---------------------------------------------------------------------------
-* PD falls at 1 us with 10 uA flowing; the 100 kHz, 50% tone starts at
-* 12 us, well after READY, and four periods follow.
-Vdd   vdd  0    {vdd}
+* VDD ramps up in 1 us with PD high, PD falls at 3 us with 10 uA flowing,
+* and the 100 kHz, 50% tone starts at 14 us, well after READY; four periods
+* follow. The run starts from zero (uic), as a power-up does.
+Vdd   vdd  0    pwl(0 0 1u {vdd})
 VCLK  clkin 0   pulse(0 {vdd} 50n 1n 1n 49n 100n)
 RCLK  clkin clk 100
-VPD   pdin 0    pwl(0 {vdd} 1u {vdd} 1.002u 0)
+VPD   pdin 0    pwl(0 0 1u {vdd} 3u {vdd} 3.002u 0)
 RPD   pdin pd   1k
-ISRC  sense 0   sin(10u 5u 100k 12u)
+ISRC  sense 0   sin(10u 5u 100k 14u)
 RSRC  sense 0   10meg
 CSRC  sense 0   2p
 COUT  out  0    1p
@@ -26,20 +27,23 @@ XREF  rref 0    shelt_load
 .control
 set num_threads=1
 set wr_singlescale
-op
-let rload = v(rref) / 100u
-tran 2n 52u 0 5n
-let iout = v(out) / rload[0]
+tran 2n 54u 0 5n uic
+meas tran rload find v(rref) at=10u
+let rload = rload / 100u
+let iout = v(out) / rload
 
-meas tran tpd when v(pd) = {vdd / 2} fall=1
-meas tran trdy when v(ready) = {vdd / 2} rise=1
+let pd_level = v(pd) / v(vdd)
+let ready_level = v(ready) / v(vdd)
+meas tran tpd when pd_level = 0.5 fall=1
+meas tran trdy when ready_level = 0.5 rise=1
+meas tran iready find iout when ready_level = 0.5 rise=1
+meas tran ifinal avg iout from=12u to=14u
 let ready_us = (trdy - tpd) * 1e6
-meas tran ifinal avg iout from=10u to=12u
-meas tran iready find iout at=trdy
 let settle = 100 * abs(iready / ifinal - 1)
+let final_ua = ifinal * 1e6
 echo "ready_us = $&ready_us"
 echo "settle_err_pct = $&settle"
-echo "iout_final_ua = $&{ifinal * 1e6}"
+echo "iout_final_ua = $&final_ua"
 wrdata whole_iout.dat iout
 .endc
 .end

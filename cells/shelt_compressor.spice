@@ -5,7 +5,7 @@
 .subckt shelt_compressor VDD VSS X XB NB PB
 
 * log element from VDD, C on X and B on XB
-XTE   VDD XB  X   NB  PB  VDD VSS shelt_te
+XTE   VDD XB  X   NB  PB  VDD VDD VSS shelt_te
 
 * wire loads
 XCPX  X   VSS cparasitic c=20f

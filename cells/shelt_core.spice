@@ -4,12 +4,13 @@
 * Each loop of the core closes through a pair of ports that the parent
 * joins: X with XB (compressor diode), X with FB (filter feedback), B2 with
 * B2F and B3 with B3F (the level shifts' active diodes). The loop bench
-* opens one pair at a time.
+* opens one pair at a time. EN low turns the expander and feedback elements
+* off in power-down.
 .include shelt_compressor.spice
 .include shelt_integrator.spice
 .include shelt_expander.spice
 
-.subckt shelt_core VDD VSS X XB FB OUT IB V1 V2 B2 B2F B3 B3F
+.subckt shelt_core VDD VSS X XB FB OUT IB EN V1 V2 B2 B2F B3 B3F
 
 * ---------------------------------------------------------------------------
 * Bias lines
@@ -34,7 +35,7 @@ XCFP  PB  VDD cap_cmim w=40u l=40u
 XCOMP VDD VSS X   XB  IB  PB  shelt_compressor
 XINT1 VDD VSS XB  V1  B2  B2F IB  PB  shelt_integrator
 XINT2 VDD VSS B2  V2  B3  B3F IB  PB  shelt_integrator
-XEXP  VDD VSS B3  OUT FB  IB  PB  shelt_expander
+XEXP  VDD VSS B3  OUT FB  IB  PB  EN  shelt_expander
 
 * integrator capacitors, 8.2 pF each, bottom plate on VDD so the states
 * follow the supply as the log voltages do

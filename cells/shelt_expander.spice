@@ -4,16 +4,16 @@
 * Four log elements give IOUT = 4 x the state current, which makes the
 * overall gain 2 against the filter's DC gain of 1/2. A fifth element
 * returns the state current to X as the filter's negative feedback.
-.subckt shelt_expander VDD VSS IN OUT FB NB PB
+.subckt shelt_expander VDD VSS IN OUT FB NB PB EN
 
 * output elements, separate instances for their own mismatch
-XTE1  VDD IN  OUT NB  PB  VDD VSS shelt_te
-XTE2  VDD IN  OUT NB  PB  VDD VSS shelt_te
-XTE3  VDD IN  OUT NB  PB  VDD VSS shelt_te
-XTE4  VDD IN  OUT NB  PB  VDD VSS shelt_te
+XTE1  VDD IN  OUT NB  PB  EN  VDD VSS shelt_te
+XTE2  VDD IN  OUT NB  PB  EN  VDD VSS shelt_te
+XTE3  VDD IN  OUT NB  PB  EN  VDD VSS shelt_te
+XTE4  VDD IN  OUT NB  PB  EN  VDD VSS shelt_te
 
 * feedback element into X
-XTF   VDD IN  FB  NB  PB  VDD VSS shelt_te
+XTF   VDD IN  FB  NB  PB  EN  VDD VSS shelt_te
 
 * load
 XRL   OUT VSS shelt_load

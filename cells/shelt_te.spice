@@ -5,7 +5,7 @@
 * ---------------------------------------------------------------------------
 * Log kind: compressor, expander and feedback (E always on VDD)
 * ---------------------------------------------------------------------------
-.subckt shelt_te E B C NB PB VDD VSS
+.subckt shelt_te E B C NB PB EN VDD VSS
 
 * output device, 20 fingers of 2u so one finger is the replica; weak
 * inversion to about 2 uA, moderate inversion at 50 uA
@@ -37,6 +37,10 @@ XMM   SF  R   VSS VSS sg13_lv_nmos w=16u ng=16 l=6u ad=5.4p as=5.4p pd=33u ps=33
 * compensation from B to the output gate, larger than the gate load so the
 * gate follows B above the follower's pole
 XCC   B   G   cap_cmim w=16u l=16u
+
+* power-down: EN low lifts the output gate to VDD; the compressor holds EN
+* high so that it still passes the replica current in power-down
+XMEN  G   EN  VDD VDD sg13_lv_pmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 
 * wire loads
 XCPG  G   VSS cparasitic c=5f

@@ -23,7 +23,7 @@ if {[info exists argv0] && [file tail $argv0] eq "whole_post.tcl"} {
     }
     if {[catch {
         set samples [sinefit::read_samples [file join [lindex $argv 0] whole_iout.dat] 1]
-        lassign [sinefit::fit $samples 1e5 22e-6 52e-6] amplitude offset
+        lassign [sinefit::fit $samples 1e5 24e-6 54e-6] amplitude offset
         set error_pct [whole_post::gain_error $amplitude]
     } message]} {
         puts stderr "whole_post: $message"
