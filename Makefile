@@ -9,7 +9,7 @@ LIBERTY      := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 SEQ          := build/seq
 SEQ_RTL      := rtl/shelt_sequencer.sv
-SEQ_PORTS    := VDD VSS CLK PD BIAS_EN PRE PRE_N READY
+SEQ_PORTS    := VDD VSS CLK PD BIAS_EN PRE PRE_N READY PARK_N
 
 .PHONY: build whole te wakeup tests sequencer seq-vvp seq-gates seq-gates-test
 

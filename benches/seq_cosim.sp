@@ -14,7 +14,7 @@ RPD  pd_in  pd  100
 CPD  pd     0 50f
 
 * Sequencer and loads
-XSEQ   vdd 0 clk pd bias_en pre pre_n ready shelt_sequencer
+XSEQ   vdd 0 clk pd bias_en pre pre_n ready park_n shelt_sequencer
 CBIAS  bias_en 0 50f
 CPRE   pre     0 50f
 CPRE_N pre_n   0 50f

@@ -13,7 +13,7 @@
 * ---------------------------------------------------------------------------
 * Control
 * ---------------------------------------------------------------------------
-XSEQ  VDD VSS CLK PD BIAS_EN PRE PRE_N READY shelt_sequencer
+XSEQ  VDD VSS CLK PD BIAS_EN PRE PRE_N READY PARK_N shelt_sequencer
 XINV  BIAS_N BIAS_EN VDD VSS sg13g2_inv_1
 
 * ---------------------------------------------------------------------------
@@ -25,8 +25,8 @@ XCONV VDD VSS SENSE X VSET IB_CONV BIAS_N SERVO SERVO shelt_conveyor
 * ---------------------------------------------------------------------------
 * Log-domain filter
 * ---------------------------------------------------------------------------
-XCORE VDD VSS X X X OUT IB_CORE BIAS_EN V1 V2 B2 B2 B3 B3 shelt_core
-XPRE  VDD VSS X PRE PRE_N V1 V2 IB_PRE shelt_precharge
+XCORE VDD VSS X X X OUT IB_CORE PARK_N V1 V2 B2 B2 B3 B3 shelt_core
+XPRE  VDD VSS X PRE PRE_N PARK_N V1 V2 IB_PRE shelt_precharge
 
 * wire loads
 XCPX  X     VSS cparasitic c=30f

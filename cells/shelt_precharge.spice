@@ -4,7 +4,7 @@
 * At rest both capacitor nodes sit at VLOG + VEB(IU) of the integrator kind.
 * Eight integrator elements at 8 IU make that level with 1/8 of the output
 * resistance, so 20 pF settles within the eight precharge cycles.
-.subckt shelt_precharge VDD VSS VLOG PRE PRE_N V1 V2 IB
+.subckt shelt_precharge VDD VSS VLOG PRE PRE_N PARK_N V1 V2 IB
 
 * ---------------------------------------------------------------------------
 * Bias, on only while PRE is high
@@ -36,6 +36,15 @@ XSN1  REP PRE   V1  VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2
 XSP1  REP PRE_N V1  VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XSN2  REP PRE   V2  VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XSP2  REP PRE_N V2  VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+
+* ---------------------------------------------------------------------------
+* Parking switches
+* ---------------------------------------------------------------------------
+* Until the precharge, PARK_N low holds both capacitor nodes at VDD, where
+* the expander and feedback elements are off, so X carries the input alone
+* and the replica reads the right VLOG when the precharge starts.
+XKP1  V1  PARK_N VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XKP2  V2  PARK_N VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
 * wire loads
 XCPR  REP VSS cparasitic c=20f

@@ -1,7 +1,7 @@
 * ---------------------------------------------------------------------------
 * shelt_sequencer_cosim.spice  sequencer RTL in d_cosim, kit output cells
 * ---------------------------------------------------------------------------
-.subckt shelt_sequencer VDD VSS CLK PD BIAS_EN PRE PRE_N READY
+.subckt shelt_sequencer VDD VSS CLK PD BIAS_EN PRE PRE_N READY PARK_N
 
 * Input bridges
 AIN [%vd(CLK VSS) %vd(PD VSS)] [clk_d pd_d] seq_in
@@ -9,21 +9,23 @@ AIN [%vd(CLK VSS) %vd(PD VSS)] [clk_d pd_d] seq_in
 * RTL
 * The compiled RTL comes from make seq-vvp. The sign-off tool replaces $ROOT
 * with the project's root and links the file into each run folder.
-ASEQ [clk_d pd_d] [bias_en_d pre_d ready_d] seq_rtl
+ASEQ [clk_d pd_d] [bias_en_d pre_d ready_d park_d] seq_rtl
 
 * Output bridges
-AOUT [bias_en_d pre_d ready_d] [%vd(bias_en_a VSS) %vd(pre_a VSS) %vd(ready_a VSS)] seq_out
+AOUT [bias_en_d pre_d ready_d park_d] [%vd(bias_en_a VSS) %vd(pre_a VSS) %vd(ready_a VSS) %vd(park_a VSS)] seq_out
 
 * Output cells
 XBIAS  BIAS_EN bias_en_a VDD VSS sg13g2_buf_2    $ bias block enable gates
 XPRE   PRE     pre_a     VDD VSS sg13g2_buf_2    $ precharge switches on C1 and C2
 XPRE_N PRE_N   pre_a     VDD VSS sg13g2_inv_1    $ complementary switch gates
 XREADY READY   ready_a   VDD VSS sg13g2_buf_4    $ leaves the IP at the READY pin
+XPARK  PARK_N  park_a    VDD VSS sg13g2_inv_1    $ parking switches on C1 and C2
 
 * Wire loads
 XCP1 bias_en_a VSS cparasitic c=2f
 XCP2 pre_a     VSS cparasitic c=3f
 XCP3 ready_a   VSS cparasitic c=2f
+XCP4 park_a    VSS cparasitic c=2f
 
 * Bridge models
 * The input threshold is one level, half the 1.2 V supply, because an edge

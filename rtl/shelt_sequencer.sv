@@ -8,7 +8,8 @@ module shelt_sequencer (
   input  logic pd,
   output logic bias_en,
   output logic pre,
-  output logic ready
+  output logic ready,
+  output logic park
 );
 
   // State codes
@@ -106,5 +107,10 @@ module shelt_sequencer (
   assign bias_en = (state == BIAS) | (state == PRECHARGE) | (state == SETTLE) | (state == READY);
   assign pre     = (state == PRECHARGE);
   assign ready   = (state == READY);
+
+  // The integrator states are parked at VDD until the precharge sets them,
+  // so that the bias block's start-up cannot leave the filter in the state
+  // where its feedback exceeds the input. Unused codes park too.
+  assign park    = ~((state == PRECHARGE) | (state == SETTLE) | (state == READY));
 
 endmodule

@@ -9,17 +9,19 @@ module shelt_sequencer_cells (
   output logic BIAS_EN,
   output logic PRE,
   output logic PRE_N,
-  output logic READY
+  output logic READY,
+  output logic PARK_N
 );
 
-  logic bias_en, pre, ready;
+  logic bias_en, pre, ready, park;
 
   shelt_sequencer sequencer (
     .clk     (CLK),
     .pd      (PD),
     .bias_en (bias_en),
     .pre     (pre),
-    .ready   (ready)
+    .ready   (ready),
+    .park    (park)
   );
 
   // Output cells
@@ -27,5 +29,6 @@ module shelt_sequencer_cells (
   sg13g2_buf_2 pre_buffer     (.X(PRE),     .A(pre));
   sg13g2_inv_1 pre_inverter   (.Y(PRE_N),   .A(pre));
   sg13g2_buf_4 ready_buffer   (.X(READY),   .A(ready));
+  sg13g2_inv_1 park_inverter  (.Y(PARK_N),  .A(park));
 
 endmodule

@@ -33,14 +33,15 @@ module shelt_sequencer_tb;
 
   logic clk = 1'b0;
   logic pd  = 1'b1;
-  logic bias_en, pre, ready;
+  logic bias_en, pre, ready, park;
 
   shelt_sequencer dut (
     .clk     (clk),
     .pd      (pd),
     .bias_en (bias_en),
     .pre     (pre),
-    .ready   (ready)
+    .ready   (ready),
+    .park    (park)
   );
 
   always #(PERIOD_NS / 2) clk = ~clk;
@@ -71,10 +72,10 @@ module shelt_sequencer_tb;
     return READY;
   endfunction
 
-  function automatic logic [2:0] expected(input int edges);
+  function automatic logic [3:0] expected(input int edges);
     int current;
     current  = phase(edges);
-    expected = {current >= BIAS, current == PRECHARGE, current == READY};
+    expected = {current >= BIAS, current == PRECHARGE, current == READY, current <= BIAS};
   endfunction
 
   // Tallies
@@ -89,9 +90,9 @@ module shelt_sequencer_tb;
   bit comparing       = 1'b0;
   time pd_fell        = 0;    // ns
 
-  function automatic int unknown_bits(input logic [2:0] value);
+  function automatic int unknown_bits(input logic [3:0] value);
     unknown_bits = 0;
-    for (int index = 0; index < 3; index++)
+    for (int index = 0; index < 4; index++)
       if (value[index] !== 1'b0 && value[index] !== 1'b1) unknown_bits++;
   endfunction
 
@@ -104,8 +105,8 @@ module shelt_sequencer_tb;
   always @(negedge clk)
     if (comparing) begin
       checks++;
-      if ({bias_en, pre, ready} !== expected(edges_low))
-        fail($sformatf("outputs %b, reference %b after %0d edges", {bias_en, pre, ready},
+      if ({bias_en, pre, ready, park} !== expected(edges_low))
+        fail($sformatf("outputs %b, reference %b after %0d edges", {bias_en, pre, ready, park},
                        expected(edges_low), edges_low));
     end
 
@@ -150,8 +151,8 @@ module shelt_sequencer_tb;
     pd = 1'b1;
     #1;
     checks++;
-    if ({bias_en, pre, ready} !== 3'b000)
-      fail($sformatf("outputs %b 1 ns after PD rose", {bias_en, pre, ready}));
+    if ({bias_en, pre, ready, park} !== 4'b0001)
+      fail($sformatf("outputs %b 1 ns after PD rose", {bias_en, pre, ready, park}));
   endtask
 
   task automatic release_pd();
@@ -161,10 +162,10 @@ module shelt_sequencer_tb;
 
   // Reset test
   // The registers start unknown and PD is high from time zero without an
-  // edge. Every output must be known and low once PD has been high for two
-  // cycles.
+  // edge. Every output must be known, and every one but park low, once PD
+  // has been high for two cycles.
   task automatic reset_test();
-    logic [2:0] outputs;
+    logic [3:0] outputs;
     dut.state      = 3'bxxx;
     dut.count      = 4'bxxxx;
     dut.sync_first = 1'bx;
@@ -173,15 +174,15 @@ module shelt_sequencer_tb;
     repeat (RESET_CYCLES) begin
       @(negedge clk);
       checks++;
-      outputs = {bias_en, pre, ready};
+      outputs = {bias_en, pre, ready, park};
       unknown_outputs += unknown_bits(outputs);
-      if (outputs !== 3'b000) fail($sformatf("outputs %b with PD high after power-up", outputs));
+      if (outputs !== 4'b0001) fail($sformatf("outputs %b with PD high after power-up", outputs));
     end
   endtask
 
   // Unused state codes
   // Each unused code is deposited on the state register in READY. Every
-  // output must be low while the code is held, the next clock edge must take
+  // output but park must be low while the code is held, the next clock edge must take
   // it to OFF, and the sequence must then run to READY again.
   task automatic unused_code_test();
     release_pd();
@@ -194,19 +195,19 @@ module shelt_sequencer_tb;
       dut.state = 3'(code);
       #1;
       checks++;
-      unknown_outputs += unknown_bits({bias_en, pre, ready});
-      if ({bias_en, pre, ready} !== 3'b000)
-        fail($sformatf("outputs %b in code %b", {bias_en, pre, ready}, 3'(code)));
+      unknown_outputs += unknown_bits({bias_en, pre, ready, park});
+      if ({bias_en, pre, ready, park} !== 4'b0001)
+        fail($sformatf("outputs %b in code %b", {bias_en, pre, ready, park}, 3'(code)));
       @(negedge clk);
       checks++;
-      unknown_outputs += unknown_bits({bias_en, pre, ready});
-      if (dut.state !== OFF_CODE || {bias_en, pre, ready} !== 3'b000)
+      unknown_outputs += unknown_bits({bias_en, pre, ready, park});
+      if (dut.state !== OFF_CODE || {bias_en, pre, ready, park} !== 4'b0001)
         fail($sformatf("code %b went to %b with outputs %b", 3'(code), dut.state,
-                       {bias_en, pre, ready}));
+                       {bias_en, pre, ready, park}));
       repeat (BIAS_CYCLES + PRECHARGE_CYCLES + SETTLE_CYCLES + 2) @(negedge clk);
       checks++;
-      if ({bias_en, pre, ready} !== 3'b101)
-        fail($sformatf("outputs %b after a return from code %b", {bias_en, pre, ready}, 3'(code)));
+      if ({bias_en, pre, ready, park} !== 4'b1010)
+        fail($sformatf("outputs %b after a return from code %b", {bias_en, pre, ready, park}, 3'(code)));
     end
     assert_pd();
   endtask
