@@ -39,8 +39,9 @@ $(SEQ)/shelt_sequencer_tb.vvp: tests/shelt_sequencer_tb.sv $(SEQ_RTL) | $(SEQ)
 $(SEQ)/shelt_sequencer.vvp: $(SEQ_RTL) | $(SEQ)
 	$(call icarus,shelt_sequencer,$^)
 
+# Yosys's abc can hang when TERM is unset and TMPDIR is long, as under CI.
 $(SEQ)/shelt_sequencer_gates.blif: $(SEQ_RTL) rtl/shelt_sequencer_cells.sv flow/shelt_sequencer_synth.tcl | $(SEQ)
-	LIBERTY=$(LIBERTY) BLIF=$@ yosys -q -l $(SEQ)/synth.log -c flow/shelt_sequencer_synth.tcl
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) BLIF=$@ yosys -q -l $(SEQ)/synth.log -c flow/shelt_sequencer_synth.tcl
 
 $(SEQ)/shelt_sequencer_gates.spice: $(SEQ)/shelt_sequencer_gates.blif scripts/blif_to_spice.tcl
 	tclsh scripts/blif_to_spice.tcl -blif $< -cells $(CELL_SPICE) -name shelt_sequencer \

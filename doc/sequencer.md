@@ -59,3 +59,18 @@ The gate-level view is synthesised by Yosys onto the kit cells at the typical Li
 The Icarus testbench compares the outputs at every falling clock edge with a reference that counts the clock edges seen with PD low. It runs 600 PD pulses of random length from a fixed seed, including pulses and releases shorter than the synchroniser, PD asserted in every state and runs into READY. It also checks that the outputs are low 1 ns after PD rises, that READY rises 3.6 us to 3.7 us after PD falls, and that the gated clock does not run while PD is high. The reset test starts with every register unknown and PD high, and counts unknown outputs after two cycles. Each unused code is then deposited on the state register. A bench that misses part of its plan stops with an error and prints no figure.
 
 `make sequencer` also runs the bench against a reference whose BIAS phase is one cycle short, and fails unless the checker reports failures.
+
+## 5 Results
+
+The results below come from the schematic. The gate-level view is simulated as the kit's transistor netlists of the cells with estimated wire loads, with a 10 MHz clock of 1 ns edges through 100 ohm, PD falling at 1 us and 50 fF on each output. The supply current with PD high is taken over six cycles before PD falls, and in READY over ten cycles.
+
+| Figure                        | View       | Typical | Fast    |
+|-------------------------------|------------|---------|---------|
+| failures                      | RTL        | 0       |         |
+| unknown_outputs               | RTL        | 0       |         |
+| ready_us, PD falling to READY | d_cosim    | 3.63    | 3.63    |
+| ready_us, PD falling to READY | gate level | 3.63    | 3.63    |
+| idd_off_ua, PD high           | gate level | 0.54    | 1.46    |
+| idd_on_ua, READY              | gate level | 2.22    | 3.63    |
+
+The power-down current at the fast corner is above the 0.5 uA that the budget allows the sequencer. The synchroniser and the clock gate are clocked in power-down, and a kit gate in front of them would bring the figure to the leakage of 0.39 uA.

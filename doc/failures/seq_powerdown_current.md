@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The gate-level sequencer draws 1.46 uA from VDD at the fast corner (ff, 1.32 V, 85 C) with PD high and the 10 MHz clock running, against the 0.5 uA that the power-down budget allows the gated sequencer. At the typical corner it draws 0.52 uA. Both figures come from the schematic (kit transistor netlists of the cells and estimated wire loads).
+The gate-level sequencer draws 1.46 uA from VDD at the fast corner (ff, 1.32 V, 85 C) with PD high and the 10 MHz clock running, against the 0.5 uA that the power-down budget allows the gated sequencer. At the typical corner it draws 0.54 uA. Both figures come from the schematic (kit transistor netlists of the cells and estimated wire loads).
 
 ## Cause
 
@@ -18,4 +18,12 @@ The leakage of the whole sequencer with the clock stopped is 0.39 uA, so the bud
 
 ## Fix
 
-Not adopted yet. The synchroniser clock can be taken through a kit AND gate enabled by PD low, with the clock gate of the state register fed from that gated clock. In power-down the clock then reaches only one input of the AND gate. Releasing PD while the clock is high then gives the first synchroniser stage an early edge, which is the same hazard as releasing PD next to a clock edge and is absorbed by the second stage.
+Not adopted, because the plan places the synchroniser on the free-running clock. Two variants were synthesised and simulated at the fast corner, each with a kit gate in front of the synchroniser and of the clock gate. Their results are given in the table below.
+
+| Variant                          | Power-down current | Wake-up time |
+|----------------------------------|--------------------|--------------|
+| as built                         | 1.46 uA            | 3.63 us      |
+| sg13g2_and2_1 of CLK and PD low  | 0.39 uA            | 3.63 us      |
+| sg13g2_or2_1 of CLK and PD       | 0.38 uA            | 3.63 us      |
+
+The OR gate is preferred. It holds the synchroniser clock high in power-down, so a release of PD while CLK is high gives no early edge and the SYNC state keeps its two cycles. The AND gate gives an early edge in that case, which shortens SYNC by up to half a cycle. With the OR gate, asserting PD while CLK is low gives one clock edge to flip-flops whose reset arrives first through a single inverter, and the testbench's check on the gated clock must then allow that edge.
