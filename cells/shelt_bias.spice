@@ -71,15 +71,24 @@ XMSE   XS     BIAS_EN VSS   VSS   sg13_lv_nmos w=1u   l=0.5u  ng=1  ad=0.34p as=
 XMPD   G      BIAS_EN VDD   VDD   sg13_lv_pmos w=1u   l=0.5u  ng=1  ad=0.34p as=0.34p pd=2.7u  ps=2.7u
 XMPD2  VCP    BIAS_EN VDD   VDD   sg13_lv_pmos w=1u   l=0.5u  ng=1  ad=0.34p as=0.34p pd=2.7u  ps=2.7u  $ cascodes off stack the leakage
 
+* output gating
+* The output and VSET cascodes take their gate from VCO, which is held at
+* VDD while SU is high, so the kick never reaches the blocks that the bias
+* feeds; a 25-fold IU at the core's input used to slam its states.
+XMSIP  SUN    SU     VDD    VDD   sg13_lv_pmos w=0.5u l=0.5u  ng=1  ad=0.17p as=0.17p pd=1.7u  ps=1.7u
+XMSIN  SUN    SU     VSS    VSS   sg13_lv_nmos w=0.5u l=0.5u  ng=1  ad=0.17p as=0.17p pd=1.7u  ps=1.7u
+XMCO   VCO    SUN    VCP    VSS   sg13_lv_nmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.7u  ps=2.7u  $ passes VCP once the kick ends
+XMCU   VCO    SUN    VDD    VDD   sg13_lv_pmos w=1u   l=0.13u ng=1  ad=0.34p as=0.34p pd=2.7u  ps=2.7u  $ holds the outputs off during the kick
+
 * ---------------------------------------------------------------------------
 * Current outputs
 * ---------------------------------------------------------------------------
 XMO1   O1     G      VDD    VDD   sg13_lv_pmos w=100u l=1.25u ng=20 ad=20p   as=20p   pd=110u  ps=110u  $ unit
-XMOC1  IB_CORE VCP   O1     O1    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=8p    pd=44u   ps=44u   $ cascode unit, W/L 80
+XMOC1  IB_CORE VCO   O1     O1    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=8p    pd=44u   ps=44u   $ cascode unit, W/L 80
 XMO2   O2     G      VDD    VDD   sg13_lv_pmos w=100u l=1.25u ng=20 ad=20p   as=20p   pd=110u  ps=110u
-XMOC2  IB_PRE VCP    O2     O2    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=8p    pd=44u   ps=44u
+XMOC2  IB_PRE VCO    O2     O2    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=8p    pd=44u   ps=44u
 XMO3   O3     G      VDD    VDD   sg13_lv_pmos w=100u l=1.25u ng=20 ad=20p   as=20p   pd=110u  ps=110u
-XMOC3  IB_CONV VCP   O3     O3    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=8p    pd=44u   ps=44u
+XMOC3  IB_CONV VCO   O3     O3    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=8p    pd=44u   ps=44u
 
 * ---------------------------------------------------------------------------
 * VSET
@@ -89,7 +98,7 @@ XMOC3  IB_CONV VCP   O3     O3    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=
 * 0.5 mV/K at the typical corner.
 
 XMV    OV     G      VDD    VDD   sg13_lv_pmos w=100u l=1.25u ng=20 ad=20p   as=20p   pd=110u  ps=110u  $ IU
-XMVC   VSET   VCP    OV     OV    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=8p    pd=44u   ps=44u
+XMVC   VSET   VCO    OV     OV    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=8p    pd=44u   ps=44u
 XMNV   VD     VD     VSS    VSS   sg13_lv_nmos w=10u  l=1u    ng=2  ad=2p    as=2p    pd=11u   ps=11u   $ weak inversion near 0.5 uA
 XRA1   VSET   RA1    VSS          rppd w=0.5u l=104u b=0                                                $ RA 268 kohm
 XRA2   RA1    RA2    VSS          rppd w=0.5u l=104u b=0
@@ -117,5 +126,6 @@ XCPA   LOOPA  VSS    cparasitic c=10f
 XCPB   LOOPB  VSS    cparasitic c=5f
 XCPC   VCP    VSS    cparasitic c=20f
 XCPN   VCN    VSS    cparasitic c=5f
+XCPO   VCO    VSS    cparasitic c=20f
 XCPV   VSET   VSS    cparasitic c=5f
 .ends shelt_bias

@@ -5,7 +5,7 @@
 * joins: X with XB (compressor diode), X with FB (filter feedback), B2 with
 * B2F and B3 with B3F (the level shifts' active diodes). The loop bench
 * opens one pair at a time. EN low turns the expander and feedback elements
-* off, in power-down and until the precharge.
+* off in power-down.
 .include shelt_compressor.spice
 .include shelt_integrator.spice
 .include shelt_expander.spice

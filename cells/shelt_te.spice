@@ -38,10 +38,8 @@ XMM   SF  R   VSS VSS sg13_lv_nmos w=16u ng=16 l=6u ad=5.4p as=5.4p pd=33u ps=33
 * gate follows B above the follower's pole
 XCC   B   G   cap_cmim w=16u l=16u
 
-* EN low lifts the output gate to VDD, in power-down and until the
-* precharge; it must hold the gate against the follower sink while the bias
-* block's start-up overdrives the NB line. The compressor holds EN high so
-* that it still passes the replica current in power-down.
+* power-down: EN low lifts the output gate to VDD; the compressor holds EN
+* high so that it still passes the replica current in power-down
 XMEN  G   EN  VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
 * wire loads
