@@ -14,7 +14,7 @@ XMPB  pb  pb  vdd vdd sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
 * Log kind: E on VDD, C held at 0.5 V by a bench servo on B
 * ---------------------------------------------------------------------------
 VEL   vdd el  0
-XLOG  el  b   c   nb  pb  vdd vdd 0 shelt_te
+XLOG  el  b   c   nb  pb  vdd vdd vdd 0 shelt_te
 ICOL  c   0   1u
 .nodeset v(c)=0.5 v(b)=1.0
 BB    b   0   V = min(max(0.8 + 50 * (v(c) - 0.5), 0), {vdd})

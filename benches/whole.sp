@@ -22,7 +22,7 @@ XDUT  vdd  0    sense out pd clk ready shelt
 
 * reference copy of the load, to turn OUT back into a current
 IREF  0    rref 100u
-XREF  rref 0    shelt_load
+XREF  rref 0    vdd shelt_load
 
 .control
 set num_threads=1

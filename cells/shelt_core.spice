@@ -32,7 +32,7 @@ XCFP  PB  VDD cap_cmim w=40u l=40u
 * ---------------------------------------------------------------------------
 * Signal path
 * ---------------------------------------------------------------------------
-XCOMP VDD VSS X   XB  IB  PB  shelt_compressor
+XCOMP VDD VSS X   XB  IB  PB  EN  shelt_compressor
 XINT1 VDD VSS XB  V1  B2  B2F IB  PB  shelt_integrator
 XINT2 VDD VSS B2  V2  B3  B3F IB  PB  shelt_integrator
 XEXP  VDD VSS B3  OUT FB  IB  PB  EN  shelt_expander

@@ -7,16 +7,16 @@
 .subckt shelt_expander VDD VSS IN OUT FB NB PB EN
 
 * output elements, separate instances for their own mismatch
-XTE1  VDD IN  OUT NB  PB  EN  VDD VSS shelt_te
-XTE2  VDD IN  OUT NB  PB  EN  VDD VSS shelt_te
-XTE3  VDD IN  OUT NB  PB  EN  VDD VSS shelt_te
-XTE4  VDD IN  OUT NB  PB  EN  VDD VSS shelt_te
+XTE1  VDD IN  OUT NB  PB  EN  EN  VDD VSS shelt_te
+XTE2  VDD IN  OUT NB  PB  EN  EN  VDD VSS shelt_te
+XTE3  VDD IN  OUT NB  PB  EN  EN  VDD VSS shelt_te
+XTE4  VDD IN  OUT NB  PB  EN  EN  VDD VSS shelt_te
 
 * feedback element into X
-XTF   VDD IN  FB  NB  PB  EN  VDD VSS shelt_te
+XTF   VDD IN  FB  NB  PB  EN  EN  VDD VSS shelt_te
 
 * load
-XRL   OUT VSS shelt_load
+XRL   OUT VSS EN shelt_load
 
 * wire loads
 XCPO  OUT VSS cparasitic c=50f

@@ -5,7 +5,7 @@
 * ---------------------------------------------------------------------------
 * Log kind: compressor, expander and feedback (E always on VDD)
 * ---------------------------------------------------------------------------
-.subckt shelt_te E B C NB PB EN VDD VSS
+.subckt shelt_te E B C NB PB EN GN VDD VSS
 
 * output device, 20 fingers of 2u so one finger is the replica; weak
 * inversion to about 2 uA, moderate inversion at 50 uA
@@ -31,16 +31,20 @@ XMB   SF  NB  VSS VSS sg13_lv_nmos w=20u ng=10 l=8u ad=6.8p as=6.8p pd=41u ps=41
 * predistortion: the replica current, mirrored 16 times, is added to the
 * follower, which lifts its VGS as the output leaves weak inversion;
 * L = 6u keeps DIBL of the weak-inversion mirror small
-XMD   R   R   VSS VSS sg13_lv_nmos w=1u  l=6u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-XMM   SF  R   VSS VSS sg13_lv_nmos w=16u ng=16 l=6u ad=5.4p as=5.4p pd=33u ps=33u
+XMD   R   R   MS  VSS sg13_lv_nmos w=1u  l=6u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMM   SF  R   MS  VSS sg13_lv_nmos w=16u ng=16 l=6u ad=5.4p as=5.4p pd=33u ps=33u
+
+* EN low opens the replica path, which would otherwise run at 0.8 IC from
+* VDD while the compressor passes the input in power-down
+XMMS  MS  EN  VSS VSS sg13_lv_nmos w=8u ng=2 l=0.13u ad=1.4p as=1.4p pd=8.7u ps=8.7u
 
 * compensation from B to the output gate, larger than the gate load so the
 * gate follows B above the follower's pole
 XCC   B   G   cap_cmim w=16u l=16u
 
-* power-down: EN low lifts the output gate to VDD; the compressor holds EN
-* high so that it still passes the replica current in power-down
-XMEN  G   EN  VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+* GN low lifts the output gate to VDD in power-down; the compressor holds
+* GN high so that it still passes the input current in power-down
+XMEN  G   GN  VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
 * wire loads
 XCPG  G   VSS cparasitic c=5f
