@@ -10,7 +10,7 @@
 .include shelt_integrator.spice
 .include shelt_expander.spice
 
-.subckt shelt_core VDD VSS X XB FB OUT IB EN V1 V2 B2 B2F B3 B3F
+.subckt shelt_core VDD VSS X XB FB OUT IB EN PARK_N V1 V2 B2 B2F B3 B3F
 
 * ---------------------------------------------------------------------------
 * Bias lines
@@ -23,9 +23,10 @@ XCNB  IB  VSS cparasitic c=20f
 * would otherwise move every source of the core together
 XCFN  IB  VSS cap_cmim w=40u l=40u
 
-* PB: a unit copy of IU into the unit PMOS diode
-XMNP  PB  IB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-XMPB  PB  PB  VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
+* PB: four unit copies of IU into four unit PMOS diodes; the line carries
+* about 30 pF of gates, and 4 IU brings it up within the bias phase
+XMNP  PB  IB  VSS VSS sg13_lv_nmos w=8u ng=4 l=8u ad=2.7p as=2.7p pd=17u ps=17u
+XMPB  PB  PB  VDD VDD sg13_lv_pmos w=96u ng=12 l=8u ad=33p as=33p pd=195u ps=195u
 XCPB  PB  VSS cparasitic c=20f
 XCFP  PB  VDD cap_cmim w=40u l=40u
 
@@ -33,8 +34,8 @@ XCFP  PB  VDD cap_cmim w=40u l=40u
 * Signal path
 * ---------------------------------------------------------------------------
 XCOMP VDD VSS X   XB  IB  PB  EN  shelt_compressor
-XINT1 VDD VSS XB  V1  B2  B2F IB  PB  shelt_integrator
-XINT2 VDD VSS B2  V2  B3  B3F IB  PB  shelt_integrator
+XINT1 VDD VSS XB  V1  B2  B2F IB  PB  PARK_N shelt_integrator
+XINT2 VDD VSS B2  V2  B3  B3F IB  PB  PARK_N shelt_integrator
 XEXP  VDD VSS B3  OUT FB  IB  PB  EN  shelt_expander
 
 * integrator capacitors, 8.2 pF each, bottom plate on VDD so the states

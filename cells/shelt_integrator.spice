@@ -5,7 +5,7 @@
 * the input element and by the level shift, which takes exactly one IU, so
 * the net loss current is IU. OUT and OUTF are joined by the parent; the
 * loop bench opens the shift's active diode there.
-.subckt shelt_integrator VDD VSS IN STATE OUT OUTF NB PB
+.subckt shelt_integrator VDD VSS IN STATE OUT OUTF NB PB PARK_N
 
 * input element, E on the capacitor node
 XTA   STATE IN  VSS NB  VDD VSS shelt_te_int
@@ -25,6 +25,12 @@ XMS   CS  NB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XCC   CS  VSS cap_cmim w=28u l=28u
 XMF   VSS CS  OUTF OUTF sg13_lv_pmos w=4u l=0.5u ad=1.4p as=1.4p pd=8.7u ps=8.7u
 XMFB  OUTF PB  VDD VDD sg13_lv_pmos w=72u ng=9 l=8u ad=24p as=24p pd=145u ps=145u
+
+* parking: until the precharge the level shift's output and drain are held
+* at VDD, so that the elements that it drives stay off and its follower
+* does not fight the switch while the bias lines come up
+XKO   OUTF PARK_N VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XKC   CS  PARK_N VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 
 * wire loads
 XCPS  STATE VSS cparasitic c=30f

@@ -7,9 +7,12 @@
 .subckt shelt_precharge VDD VSS VLOG PRE PRE_N PARK_N V1 V2 IB
 
 * ---------------------------------------------------------------------------
-* Bias, on only while PRE is high
+* Bias, on from the bias phase to the end of the precharge
 * ---------------------------------------------------------------------------
+* The replica's lines carry about 15 pF of gates, so they start with the
+* parking (PARK_N low) and are settled when PRE closes the switches.
 XMEN  IB  PRE NBP VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMEK  IB  PARK_N NBP VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XMNB  NBP NBP VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XMNP  PBP NBP VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XMPB  PBP PBP VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
