@@ -12,8 +12,10 @@
 Vdd   vdd  0    {vdd}
 VCLK  clkin 0   pulse(0 {vdd} 50n 1n 1n 49n 100n)
 RCLK  clkin clk 100
+CCLK  clk  0    50f
 VPD   pdin 0    pwl(0 {vdd} 5u {vdd} 5.002u 0)
 RPD   pdin pd   1k
+CPD   pd   0    50f
 ISRC  src  0    10u
 RSRC  src  0    10meg
 CSRC  src  0    2p

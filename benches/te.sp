@@ -17,7 +17,7 @@ VEL   vdd el  0
 XLOG  el  b   c   nb  pb  vdd vdd vdd 0 shelt_te
 ICOL  c   0   1u
 .nodeset v(c)=0.5 v(b)=1.0
-BB    b   0   V = min(max(0.8 + 50 * (v(c) - 0.5), 0), {vdd})
+BB    b   0   V = min(max(0.8 + 20 * (v(c) - 0.5), 0), {vdd})
 RCL   c   0   1g
 
 * ---------------------------------------------------------------------------

@@ -8,8 +8,10 @@
 Vdd   vdd  0    pwl(0 0 1u {vdd})
 VCLK  clkin 0   pulse(0 {vdd} 50n 1n 1n 49n 100n)
 RCLK  clkin clk 100
+CCLK  clk  0    50f
 VPD   pdin 0    pwl(0 0 1u {vdd} 3u {vdd} 3.002u 0)
 RPD   pdin pd   1k
+CPD   pd   0    50f
 ISRC  sense 0   {iwake}
 RSRC  sense 0   10meg
 CSRC  sense 0   2p

@@ -38,8 +38,8 @@ XINT1 VDD VSS XB  V1  B2  B2F IB  PB  PARK_N shelt_integrator
 XINT2 VDD VSS B2  V2  B3  B3F IB  PB  PARK_N shelt_integrator
 XEXP  VDD VSS B3  OUT FB  IB  PB  EN  shelt_expander
 
-* integrator capacitors, 8.2 pF each, bottom plate on VDD so the states
+* integrator capacitors, 8.6 pF each, bottom plate on VDD so the states
 * follow the supply as the log voltages do
-XC1   V1  VDD cap_cmim w=74u l=74u
-XC2   V2  VDD cap_cmim w=74u l=74u
+XC1   V1  VDD cap_cmim w=76u l=76u
+XC2   V2  VDD cap_cmim w=76u l=76u
 .ends shelt_core

@@ -16,7 +16,7 @@ XM0   C   G   E   E   sg13_lv_pmos w=40u ng=20 l=1u ad=8.0p as=8.8p pd=80u ps=84
 XMR   R   G   VDD VDD sg13_lv_pmos w=2u  l=1u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
 * follower in the isolated p-well, bulk on its own source for unity gain
-XMF   VDD B   SF  SF  sg13_lv_nmos w=20u l=0.5u ad=6.8p as=6.8p pd=41u ps=41u
+XMF   VDD B   SF  SF  sg13_lv_nmos w=40u ng=2 l=1u ad=6.8p as=6.8p pd=41u ps=41u
 
 * level shift of about 6 IU x RS (0.2 V at tt) lifts VEB so the compressor diode
 * keeps its drain in saturation at 100 nA; RS is wide so its mismatch stays
@@ -63,8 +63,9 @@ XCPR  R   VSS cparasitic c=2f
 * output device in weak inversion at IU
 XM0   C   G   E   E   sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 
-* dense follower in the isolated p-well, VGS about 0.4 V at IU
-XMF   VDD B   G   G   sg13_lv_nmos w=1u  l=2u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+* dense follower in the isolated p-well, VGS about 0.4 V at IU; 32 um2
+* keeps its offset, which enters the loop directly, near 0.7 mV
+XMF   VDD B   G   G   sg13_lv_nmos w=4u  l=8u ad=1.4p as=1.4p pd=8.7u ps=8.7u
 
 * follower sink, one unit of IU
 XMB   G   NB  VSS VSS sg13_lv_nmos w=2u  l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
