@@ -15,17 +15,21 @@
 * ---------------------------------------------------------------------------
 * Bias lines
 * ---------------------------------------------------------------------------
-* NB: the unit NMOS diode takes IU from the bias block
-XMNB  IB  IB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-XCNB  IB  VSS cparasitic c=20f
+* NB: the unit NMOS diode takes IU from the bias block, under a second
+* diode whose gate NC cascodes the PB copy, so that copy sees the diode's
+* own drain voltage and matches the NMOS sinks of the level shifts
+XMNC  IB  IB  NB  VSS sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMNB  NB  NB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XCNB  NB  VSS cparasitic c=20f
 
 * bias-line filters: the noise of the bias block and of the line diodes
 * would otherwise move every source of the core together
-XCFN  IB  VSS cap_cmim w=40u l=40u
+XCFN  NB  VSS cap_cmim w=40u l=40u
 
 * PB: four unit copies of IU into four unit PMOS diodes; the line carries
 * about 30 pF of gates, and 4 IU brings it up within the bias phase
-XMNP  PB  IB  VSS VSS sg13_lv_nmos w=8u ng=4 l=8u ad=2.7p as=2.7p pd=17u ps=17u
+XMNQ  PB  IB  PQ  VSS sg13_lv_nmos w=4u ng=4 l=4u ad=1.4p as=1.4p pd=8.7u ps=8.7u
+XMNP  PQ  NB  VSS VSS sg13_lv_nmos w=8u ng=4 l=8u ad=2.7p as=2.7p pd=17u ps=17u
 XMPB  PB  PB  VDD VDD sg13_lv_pmos w=96u ng=12 l=8u ad=33p as=33p pd=195u ps=195u
 XCPB  PB  VSS cparasitic c=20f
 XCFP  PB  VDD cap_cmim w=40u l=40u
@@ -33,10 +37,10 @@ XCFP  PB  VDD cap_cmim w=40u l=40u
 * ---------------------------------------------------------------------------
 * Signal path
 * ---------------------------------------------------------------------------
-XCOMP VDD VSS X   XB  IB  PB  EN  shelt_compressor
-XINT1 VDD VSS XB  V1  B2  B2F IB  PB  PARK_N shelt_integrator
-XINT2 VDD VSS B2  V2  B3  B3F IB  PB  PARK_N shelt_integrator
-XEXP  VDD VSS B3  OUT FB  IB  PB  EN  shelt_expander
+XCOMP VDD VSS X   XB  NB  PB  EN  shelt_compressor
+XINT1 VDD VSS XB  V1  B2  B2F NB  PB  PARK_N shelt_integrator
+XINT2 VDD VSS B2  V2  B3  B3F NB  PB  PARK_N shelt_integrator
+XEXP  VDD VSS B3  OUT FB  NB  PB  EN  shelt_expander
 
 * integrator capacitors, 8.6 pF each, bottom plate on VDD so the states
 * follow the supply as the log voltages do

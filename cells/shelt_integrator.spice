@@ -23,7 +23,7 @@ XMS   CS  NB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 * dominant pole of the active diode: gm of the shift at IU into 1.2 pF puts
 * its crossing near 6 MHz, under the follower and output-gate poles
 XCC   CS  VSS cap_cmim w=28u l=28u
-XMF   VSS CS  OUTF OUTF sg13_lv_pmos w=4u l=0.5u ad=1.4p as=1.4p pd=8.7u ps=8.7u
+XMF   VSS CS  OUTF OUTF sg13_lv_pmos w=16u ng=4 l=0.5u ad=5.4p as=5.4p pd=35u ps=35u   $ wide, so CS keeps the sink saturated at slow
 XMFB  OUTF PB  VDD VDD sg13_lv_pmos w=72u ng=9 l=8u ad=24p as=24p pd=145u ps=145u
 
 * parking: until the precharge the level shift's output and drain are held
