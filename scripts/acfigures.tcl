@@ -68,11 +68,14 @@ proc acfigures::cutoff {rows} {
 }
 
 # Phase margin of a loop gain T = re + j im, taken as 180 + arg(T) at the
-# first fall through |T| = 1; a loop whose gain never exceeds one returns
-# 180 degrees at zero frequency. A table whose low-frequency real part is
+# falls through |T| = 1, the lowest of them where the gain peaks above one
+# more than once; a loop whose gain never exceeds one returns 180 degrees at
+# zero frequency. A table whose low-frequency real part is
 # negative (the returned signal itself, inverted) is read as negative feedback.
 proc acfigures::phase_margin {rows} {
     lassign [lindex $rows 0] f0 re0 im0
+    set pi [expr {acos(-1)}]
+    set reference [expr {$re0 < 0 ? 180.0 : 0.0}]
     set peak 0.0
     foreach row $rows {
         set peak [expr {max($peak, hypot([lindex $row 1], [lindex $row 2]))}]
@@ -82,12 +85,12 @@ proc acfigures::phase_margin {rows} {
         # margin is reported as 180 with a crossing frequency of zero
         return [list 180.0 0.0]
     }
-    if {hypot($re0, $im0) <= 1.0} {
-        error "loop gain rises through one above the lowest frequency"
-    }
-    set pi [expr {acos(-1)}]
+
+    # every fall through |T| = 1; the lowest margin of them is returned
     set previous {}
     set unwrapped {}
+    set worst {}
+    set above 0
     foreach row $rows {
         lassign $row freq re im
         set magnitude [expr {hypot($re, $im)}]
@@ -97,20 +100,25 @@ proc acfigures::phase_margin {rows} {
             while {$phase - $unwrapped < -180} { set phase [expr {$phase + 360}] }
         }
         set unwrapped $phase
-        if {$magnitude <= 1.0 && $previous ne ""} {
+        if {$magnitude <= 1.0 && $above} {
             lassign $previous fa ma pa
             set ratio [expr {log($ma) / log($ma / $magnitude)}]
             set crossing [expr {exp(log($fa) + $ratio * (log($freq) - log($fa)))}]
             set phase_at [expr {$pa + $ratio * ($phase - $pa)}]
-            set reference [expr {$re0 < 0 ? 180.0 : 0.0}]
             set margin [expr {180.0 + $phase_at - $reference}]
             while {$margin > 180} { set margin [expr {$margin - 360}] }
             while {$margin <= -180} { set margin [expr {$margin + 360}] }
-            return [list $margin $crossing]
+            if {$worst eq "" || $margin < [lindex $worst 0]} {
+                set worst [list $margin $crossing]
+            }
         }
+        set above [expr {$magnitude > 1.0}]
         set previous [list $freq $magnitude $phase]
     }
-    error "no unity-gain crossing within the sweep"
+    if {$above} {
+        error "loop gain stays above one at the top of the sweep"
+    }
+    return $worst
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "acfigures.tcl"} {

@@ -91,7 +91,25 @@ check "sign convention"          [expr {abs([lindex [acfigures::phase_margin $in
 # bad inputs must fail
 check "missing file fails"       [catch {acfigures::read_table [file join $root tests cases no_such_file.dat]}]
 check "garbled file fails"       [catch {acfigures::read_table [file join $root tests cases acfigures_garbled.dat]}]
-check "no crossing fails"        [catch {acfigures::phase_margin [response 0.5 {1e3}]}]
+lassign [acfigures::phase_margin [response 0.5 {1e3}]] margin crossing
+check "gain below one reads 180" [expr {$margin == 180.0 && $crossing == 0.0}]
+check "no crossing fails"        [catch {acfigures::phase_margin [response 1e9 {1e3}]}]
+
+# a loop below one at low frequency that peaks above one: a resonant pair
+# 0.5 / (1 - x^2 + j x / Q) with Q = 5 crosses one twice; the falling
+# crossing, above resonance, carries a phase near -180, so the margin is small
+set peaking {}
+for {set k 0} {$k <= 600} {incr k} {
+    set freq [expr {1e3 * pow(1e5, $k / 600.0)}]
+    set x [expr {$freq / 1e6}]
+    set dre [expr {1 - $x * $x}]
+    set dim [expr {$x / 5.0}]
+    set d2 [expr {$dre * $dre + $dim * $dim}]
+    lappend peaking [list $freq [expr {0.5 * $dre / $d2}] [expr {-0.5 * $dim / $d2}]]
+}
+lassign [acfigures::phase_margin $peaking] margin crossing
+check "peaking loop margin small" [expr {$margin > 0 && $margin < 30}]
+check "peaking loop crossing"     [expr {$crossing > 1e6 && $crossing < 1.3e6}]
 check "no cutoff fails"          [catch {acfigures::cutoff [response 1.0 {1e12}]}]
 
 puts "$passes checks passed, $failures failed"
