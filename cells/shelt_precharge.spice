@@ -2,8 +2,8 @@
 * shelt_precharge.spice  replica of the quiescent state, switched onto C1, C2
 * ---------------------------------------------------------------------------
 * At rest both capacitor nodes sit at VLOG + VEB(IU) of the integrator kind.
-* Eight integrator elements at 8 IU make that level with 1/8 of the output
-* resistance, so 20 pF settles within the eight precharge cycles.
+* A replica with eight output devices at 8 IU makes that level with 1/8 of
+* the output resistance, so 17 pF settles within the eight precharge cycles.
 .subckt shelt_precharge VDD VSS VLOG PRE PRE_N PARK_N V1 V2 IB
 
 * ---------------------------------------------------------------------------
@@ -21,14 +21,20 @@ XMPB  PBP PBP VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
 * Replica at 8 IU
 * ---------------------------------------------------------------------------
 XMS   REP PBP VDD VDD sg13_lv_pmos w=192u ng=24 l=8u ad=65p as=65p pd=390u ps=390u
-XTR1  REP VLOG VSS NBP VDD VSS shelt_te_int
-XTR2  REP VLOG VSS NBP VDD VSS shelt_te_int
-XTR3  REP VLOG VSS NBP VDD VSS shelt_te_int
-XTR4  REP VLOG VSS NBP VDD VSS shelt_te_int
-XTR5  REP VLOG VSS NBP VDD VSS shelt_te_int
-XTR6  REP VLOG VSS NBP VDD VSS shelt_te_int
-XTR7  REP VLOG VSS NBP VDD VSS shelt_te_int
-XTR8  REP VLOG VSS NBP VDD VSS shelt_te_int
+* one integrator-kind element with eight output devices on one follower:
+* each output device and the follower run at the density of the integrator
+* elements, so the level matches, while X sees one follower gate
+XRM1  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM2  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM3  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM4  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM5  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM6  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM7  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM8  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRF   VDD VLOG GR GR  sg13_lv_nmos w=4u  l=8u ad=1.4p as=1.4p pd=8.7u ps=8.7u
+XRB   GR  NBP VSS VSS sg13_lv_nmos w=2u  l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XRC   VLOG GR cap_cmim w=8u l=8u
 
 * ---------------------------------------------------------------------------
 * Switches onto the capacitor nodes
@@ -52,5 +58,6 @@ XKP2  V2  PARK_N VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=
 * wire loads
 XCPR  REP VSS cparasitic c=20f
 XCPN  NBP VSS cparasitic c=10f
+XCPG  GR  VSS cparasitic c=10f
 XCPP  PBP VSS cparasitic c=10f
 .ends shelt_precharge
