@@ -195,5 +195,5 @@ report command_exit [expr {$status == 1 && ![file exists $out]}] "status $status
 # ---------------------------------------------------------------------------
 # Summary
 # ---------------------------------------------------------------------------
-puts "$passed passed, $failed failed"
+puts "$passed checks passed, $failed failed"
 exit [expr {$failed > 0}]
