@@ -14,6 +14,10 @@ CSRC  sense 0   2p
 COUT  out  0    1p
 XDUT  vdd  0    sense out pd clk ready shelt
 
+* start the operating point near the working state, away from the state in
+* which the feedback current exceeds the input and the compressor is off
+.nodeset v(xdut.x)={vdd-0.35} v(xdut.v1)={vdd-0.3} v(xdut.v2)={vdd-0.3} v(xdut.b2)={vdd-0.35} v(xdut.b3)={vdd-0.35}
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -23,6 +23,7 @@ ISRC  sense 0   0
 RSRC  sense 0   10meg
 CSRC  sense 0   2p
 COUT  out  0    1p
+.nodeset v(x)={vdd-0.35} v(v1)={vdd-0.3} v(v2)={vdd-0.3} v(b2)={vdd-0.35} v(b3)={vdd-0.35}
 
 * injector pairs: voltage from the driving side A to the driven side B,
 * current into B

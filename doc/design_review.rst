@@ -8,8 +8,9 @@ SHELT design review record
 The plan was reviewed before design work by reviewers who had no part in it,
 each working concrete failing cases through it. The table below keeps each
 finding with its severity, the fix taken and the bench or run that covers it.
-"Run" means the covering bench exists and was run on the schematic; "not yet
-run" means it exists only as a plan or was not run.
+"Run" means the covering bench exists and was run on the schematic at tt,
+slow and fast; the figures and any row still unmet are in signoff/pending
+and the README. "Not yet run" means it exists only as a plan.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +73,9 @@ run" means it exists only as a plan or was not run.
        leaves the output 1.9 % low at ready at the fast corner.
      - threatens
      - A keep-alive of 0.17 to 0.38 uA parks the common gate so SENSE stays
-       within 60 mV of 0.4 V in power-down.
+       within 60 mV of 0.4 V in power-down. The filter states are parked at
+       VDD until the precharge. The output is still far from final at READY
+       (wakeup_settle open in signoff/pending).
      - whole bench at three corners; conveyor_pd bench; wake-up at 200 nA
        and 50 uA as a recorded make target
      - run
@@ -144,7 +147,11 @@ specification. Each that held for the plan is kept here.
    * - 2
      - At 200 nA the sense node and X may not settle before the precharge
        samples VLOG, so READY could rise with the output about 15 % low.
-     - See the wake-up record (make wakeup, runs/wakeup.txt).
+     - Still open and listed: the wake-up at 200 nA, 10 uA and 50 uA misses
+       the 2 % settling at READY for a reason that acts at every current
+       (the level shifts recover slowly from their parking), so the case
+       cannot yet be told apart; the 200 nA and 50 uA runs are recorded by
+       make wakeup in runs/wakeup.txt.
      - wake-up make target at 200 nA and 50 uA
    * - 3
      - A sequencer in d_cosim draws no supply current, so the power bench

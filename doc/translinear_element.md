@@ -10,8 +10,8 @@ Two kinds are used. They differ in follower density, so their VEB differ by abou
 
 | Kind | Used in | Output device | Follower | Extra |
 |------|---------|---------------|----------|-------|
-| log (shelt_te) | compressor, 4 expander elements, feedback element | 40u/1u in 20 fingers | 20u/0.5u at 4 IU | replica finger, predistortion mirror x16, level shift 6 IU x 22 kohm |
-| integrator (shelt_te_int) | input and level-shift elements of both integrators, precharge replica | 20u/1u in 10 fingers | 1u/2u at IU | none |
+| log (shelt_te) | compressor, 4 expander elements, feedback element | 40u/1u in 20 fingers | 40u/1u at 4 IU | replica finger, predistortion mirror x16, level shift 6 IU x 22 kohm, power-down switches |
+| integrator (shelt_te_int) | input and level-shift elements of both integrators (the precharge replica copies its sizes) | 20u/1u in 10 fingers | 4u/8u at IU | none |
 
 The log kind spans 200 nA to 50 uA and leaves weak inversion above a few microamperes. One finger of its output device (1/20) is a replica whose current, mirrored 16 times, is added to the follower's current. The follower's VGS then rises with the output current and lifts the output device's VSG faster than VEB, which is the predistortion of the published element, made with a mirrored copy of the element's own current. The replica's source is on VDD rather than on E, so E and C carry the same current. This kind is only used with E on VDD.
 
@@ -23,17 +23,17 @@ The table below gives VEB from the te bench on the schematic (`signoff sim signo
 
 | Corner | 200 nA | 1 uA | 10 uA | 50 uA | Deviation | Slope | Integrator kind at IU |
 |--------|--------|------|-------|-------|-----------|-------|-----------------------|
-| tt     | 0.245 V | 0.298 V | 0.370 V | 0.433 V | 25 % | 32.8 mV | -0.007 V |
-| slow   | 0.275 V | 0.323 V | 0.390 V | 0.451 V | 33 % | 30.7 mV | +0.001 V |
-| fast   | 0.191 V | 0.262 V | 0.347 V | 0.414 V | 15 % | 38.9 mV | -0.034 V |
+| tt     | 0.277 V | 0.329 V | 0.401 V | 0.465 V | 27 % | 32.9 mV | +0.032 V |
+| slow   | 0.311 V | 0.358 V | 0.425 V | 0.487 V | 35 % | 30.7 mV | +0.055 V |
+| fast   | 0.220 V | 0.290 V | 0.374 V | 0.442 V | 14 % | 38.7 mV | -0.009 V |
 
-The deviation from a pure exponential stays large at the top of the range. It does not set the DC gain or the cutoff, because the compressor, the feedback element and the expander elements are identical and run at the same current at rest, so their law cancels, and the integrator elements stay near IU. It matters for large-signal distortion, which the model carries.
+E and C currents agree within 0.25 % for the log kind and within 0.001 % for the integrator kind at every corner, against the 1 % that the element needs. The deviation from a pure exponential stays large at the top of the range. It does not set the DC gain or the cutoff, because the compressor, the feedback element and the expander elements are identical and run at the same current at rest, so their law cancels, and the integrator elements stay near IU. It matters for large-signal distortion, which the model carries.
 
 ## 3 Level plan
 
-The levels are held with VDD emitters and two kinds of element, not with an emitter rail. The log kind's VEB at 50 uA is 0.45 V at the slow corner, so X stays near 1.08 - 0.45 = 0.63 V, above the 0.55 V that the common gate needs, and the emitter rail is not needed.
+The levels are held with VDD emitters and two kinds of element, not with an emitter rail. The log kind's VEB at 50 uA is 0.49 V at the slow corner, so X stays near 1.08 - 0.49 = 0.59 V, above the 0.55 V that the common gate needs, and the emitter rail is not needed.
 
-The capacitor nodes sit at VDD - VEB,log(IIN/2) + VEB,int(IU). With the log kind at 0.19 V or more at 100 nA (fast corner) and the integrator kind near 0 V at IU, they stay 0.19 V or more below VDD, above the 0.15 V that the charge sources need. The dc bench prints these margins at every input current.
+The capacitor nodes sit at VDD - VEB,log(IIN/2) + VEB,int(IU). With the log kind at 0.19 V or more at 100 nA (fast corner) and the integrator kind within 0.06 V of zero at IU, they stay about 0.2 V below VDD, above the 0.15 V that the charge sources need. The dc bench prints these margins at every input current.
 
 The level shifts between the integrators are integrator-kind elements connected as active diodes (a PMOS follower from C to B), because the integrator kind's VEB is near zero and a plain diode would leave its output device without drain voltage.
 
