@@ -237,5 +237,5 @@ set figures [run_bench conveyor_pd conveyor_garbled.spice]
 check "garbled conveyor gives no power-down figures" [expr {![dict size $figures]}]
 
 if {![info exists env(KEEP)]} { file delete -force $scratch }
-puts "$passes passed, $failures failed"
+puts "$passes checks passed, $failures failed"
 exit [expr {$failures > 0}]

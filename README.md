@@ -26,7 +26,28 @@ PD, CLK -> [sequencer] -> bias_en, pre, ready
 
 ## 2 Results
 
-RESULTS_TABLE
+The table below gives each row of the specification as measured by `signoff run signoff/shelt.toml` in CI (ngspice 45, IHP SG13G2 models). Every figure comes from the schematic, with estimated wire loads; nothing is drawn or extracted yet. The dc row takes the worst of 16 fixed-seed mismatch samples at each corner. Rows marked open are listed in signoff/pending with their reason.
+
+| Row | Limit | tt | slow | fast | State |
+|-----|-------|----|------|------|-------|
+| DC transfer error, worst of 16 samples | 15 % | 23 % (nominal 8.8 %) | 9135 % (median 10.5 %, nominal 6.5 %) | 22 % (nominal 9.8 %) | open |
+| Sense node error | 25 mV | 3.5 mV | 8.2 mV | 7.8 mV | met |
+| Lowest cutoff, 1 to 30 uA | 0.7 MHz | 0.948 MHz | 0.736 MHz | 1.223 MHz | met |
+| Highest cutoff, 1 to 30 uA | 1.3 MHz | 1.067 MHz | 0.823 MHz | 1.362 MHz | open |
+| Cutoff shift, 1 to 30 uA | 15 % | 12.6 % | 11.8 % | 11.4 % | met |
+| Input-referred noise, 1 kHz to 1 MHz at 1 uA | 3 nA | 3.56 nA | 4.63 nA | 2.73 nA | open |
+| Gain error at 100 kHz, whole circuit | 15 % | 9.3 % | 2.0 % | 14.7 % | met |
+| Power-down to READY | 5 us | 3.65 us | 3.65 us | 3.65 us | met |
+| Output error at READY | 2 % | 83 % | 861 % | 19 % | open |
+| Supply current at 10 uA | 450 uA | 188 uA | | | met |
+| Power-down current, clock running | 5 uA | (0.82 uA) | | 3.27 uA | met |
+| Lowest phase margin of every loop | 45 deg | 53.5 deg | 59.2 deg | 27.6 deg | open |
+| Bias start-up to 2 % | 1.5 us | 1.02 us | 1.29 us | 0.88 us | met |
+| Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | | met |
+| Model cutoff against transistors | 10 % | | | | open, model not built |
+| Sequencer flow slack and violations | 0 | | | | open, flow not built |
+
+The typical-corner whole-circuit row (function_typical) is met at 9.3 %. The wake-up at 200 nA and 50 uA is recorded by `make wakeup` in runs/wakeup.txt. The translinear element's VEB at the three corners is in doc/translinear_element.md, and the design review record is doc/design_review.rst. Area is not reported yet, because nothing is drawn.
 
 ## 3 Use
 
