@@ -4,19 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts ac_post.tcl]
 
-set failures 0
-set passes 0
-
-proc check {name condition} {
-    global failures passes
-    if {$condition} {
-        incr passes
-        puts "ok   $name"
-    } else {
-        incr failures
-        puts "FAIL $name"
-    }
-}
+source [file join $root tests check.tcl]
 
 lassign [ac_post::spread {0.9e6 1.0e6 1.1e6 0.95e6}] low high shift
 check "low picked"         [expr {$low == 0.9e6}]
@@ -31,5 +19,4 @@ check "single value fails" [catch {ac_post::spread {1e6}}]
 check "garbage fails"      [catch {ac_post::spread {1e6 abc}}]
 check "zero fails"         [catch {ac_post::spread {1e6 0}}]
 
-puts "$passes checks passed, $failures failed"
-exit [expr {$failures > 0}]
+finish

@@ -4,19 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts acfigures.tcl]
 
-set failures 0
-set passes 0
-
-proc check {name condition} {
-    global failures passes
-    if {$condition} {
-        incr passes
-        puts "ok   $name"
-    } else {
-        incr failures
-        puts "FAIL $name"
-    }
-}
+source [file join $root tests check.tcl]
 
 # complex response of gain / prod(1 + j f / pole) at log-spaced frequencies
 proc response {gain poles {start 1e2} {stop 1e9}} {
@@ -112,5 +100,4 @@ check "peaking loop margin small" [expr {$margin > 0 && $margin < 30}]
 check "peaking loop crossing"     [expr {$crossing > 1e6 && $crossing < 1.3e6}]
 check "no cutoff fails"          [catch {acfigures::cutoff [response 1.0 {1e12}]}]
 
-puts "$passes checks passed, $failures failed"
-exit [expr {$failures > 0}]
+finish

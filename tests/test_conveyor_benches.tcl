@@ -14,19 +14,7 @@ puts $channel "osdi '[file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi
 close $channel
 cd $scratch
 
-set failures 0
-set passes 0
-
-proc check {name condition} {
-    global failures passes
-    if {$condition} {
-        incr passes
-        puts "ok   $name"
-    } else {
-        incr failures
-        puts "FAIL $name"
-    }
-}
+source [file join $root tests check.tcl]
 
 proc near {value expected tolerance} {
     if {![string is double -strict $value]} {
@@ -237,5 +225,4 @@ set figures [run_bench conveyor_pd conveyor_garbled.spice]
 check "garbled conveyor gives no power-down figures" [expr {![dict size $figures]}]
 
 if {![info exists env(KEEP)]} { file delete -force $scratch }
-puts "$passes checks passed, $failures failed"
-exit [expr {$failures > 0}]
+finish

@@ -4,19 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts loop_post.tcl]
 
-set failures 0
-set passes 0
-
-proc check {name condition} {
-    global failures passes
-    if {$condition} {
-        incr passes
-        puts "ok   $name"
-    } else {
-        incr failures
-        puts "FAIL $name"
-    }
-}
+source [file join $root tests check.tcl]
 
 check "lowest first"   [expr {[loop_post::lowest {a 40 b 60 c 75}] eq {a 40}}]
 check "lowest last"    [expr {[loop_post::lowest {c 75 b 60 a 40}] eq {a 40}}]
@@ -24,5 +12,4 @@ check "negative wins"  [expr {[lindex [loop_post::lowest {a 12 b -5}] 1] == -5}]
 check "empty fails"    [catch {loop_post::lowest {}}]
 check "garbage fails"  [catch {loop_post::lowest {a 50 b nan-ish}}]
 
-puts "$passes checks passed, $failures failed"
-exit [expr {$failures > 0}]
+finish

@@ -4,19 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts sinefit.tcl]
 
-set failures 0
-set passes 0
-
-proc check {name condition} {
-    global failures passes
-    if {$condition} {
-        incr passes
-        puts "ok   $name"
-    } else {
-        incr failures
-        puts "FAIL $name"
-    }
-}
+source [file join $root tests check.tcl]
 
 proc tone {amplitude offset freq phase tstop steps {jitter 0}} {
     set samples {}
@@ -59,5 +47,4 @@ check "garbled file fails" [catch {sinefit::read_samples [file join $root tests 
 check "short window fails" [catch {sinefit::fit $samples 1e5 10e-6 12e-6}]
 check "empty window fails" [catch {sinefit::fit $samples 1e5 50e-6 60e-6}]
 
-puts "$passes checks passed, $failures failed"
-exit [expr {$failures > 0}]
+finish

@@ -4,19 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts whole_post.tcl]
 
-set failures 0
-set passes 0
-
-proc check {name condition} {
-    global failures passes
-    if {$condition} {
-        incr passes
-        puts "ok   $name"
-    } else {
-        incr failures
-        puts "FAIL $name"
-    }
-}
+source [file join $root tests check.tcl]
 
 check "exact gain of two"     [expr {abs([whole_post::gain_error 10e-6]) < 1e-9}]
 check "half gain is 50%"      [expr {abs([whole_post::gain_error 5e-6] - 50) < 1e-9}]
@@ -36,5 +24,4 @@ for {set k 0} {$k <= 27000} {incr k} {
 lassign [sinefit::fit $samples 1e5 24e-6 54e-6] amplitude offset
 check "bench window 5% low"   [expr {abs([whole_post::gain_error $amplitude] - 5) < 0.05}]
 
-puts "$passes checks passed, $failures failed"
-exit [expr {$failures > 0}]
+finish
