@@ -15,26 +15,27 @@ The ports are listed in the table below.
 | bias_en | output    | enables the bias block                            |
 | pre     | output    | drives C1 and C2 to the replica levels            |
 | ready   | output    | OUT is valid                                      |
+| park    | output    | holds the filter states at VDD until the precharge |
 
 ## 2 States
 
-The states, their codes and their outputs are given in the table below. The codes follow a Gray sequence, so each output decode sees one bit change at a time. An unused code drives every output low and goes to OFF on the next clock edge. Because the synchroniser has already released, the sequence then restarts at BIAS.
+The states, their codes and their outputs are given in the table below. The codes follow a Gray sequence, so each output decode sees one bit change at a time. An unused code drives every output low but park and goes to OFF on the next clock edge. Because the synchroniser has already released, the sequence then restarts at BIAS.
 
-| State     | Code | Cycles | bias_en | pre | ready |
-|-----------|------|--------|---------|-----|-------|
-| OFF       | 000  |        | 0       | 0   | 0     |
-| SYNC      | 000  | 2      | 0       | 0   | 0     |
-| BIAS      | 001  | 16     | 1       | 0   | 0     |
-| PRECHARGE | 011  | 8      | 1       | 1   | 0     |
-| SETTLE    | 010  | 10     | 1       | 0   | 0     |
-| READY     | 110  |        | 1       | 0   | 1     |
-| unused    | 100, 101, 111 | 1 | 0     | 0   | 0     |
+| State     | Code | Cycles | bias_en | pre | ready | park |
+|-----------|------|--------|---------|-----|-------|------|
+| OFF       | 000  |        | 0       | 0   | 0     | 1    |
+| SYNC      | 000  | 2      | 0       | 0   | 0     | 1    |
+| BIAS      | 001  | 16     | 1       | 0   | 0     | 1    |
+| PRECHARGE | 011  | 8      | 1       | 1   | 0     | 0    |
+| SETTLE    | 010  | 10     | 1       | 0   | 0     | 0    |
+| READY     | 110  |        | 1       | 0   | 1     | 0    |
+| unused    | 100, 101, 111 | 1 | 0     | 0   | 0     | 1    |
 
 READY rises on the 37th rising clock edge after PD falls, 3.6 us to 3.7 us after the fall.
 
 ## 3 Views
 
-The sequencer has three views, built by the targets in the table below. Both SPICE views define the subcircuit `shelt_sequencer VDD VSS CLK PD BIAS_EN PRE PRE_N READY`, with the kit output cells sg13g2_buf_2 on BIAS_EN and PRE, sg13g2_inv_1 on PRE_N and sg13g2_buf_4 on READY, so a bench can include either.
+The sequencer has three views, built by the targets in the table below. Both SPICE views define the subcircuit `shelt_sequencer VDD VSS CLK PD BIAS_EN PRE PRE_N READY PARK_N`, with the kit output cells sg13g2_buf_2 on BIAS_EN and PRE, sg13g2_inv_1 on PRE_N and PARK_N, and sg13g2_buf_4 on READY, so a bench can include either.
 
 | View       | File                                   | Target           |
 |------------|----------------------------------------|------------------|

@@ -27,3 +27,5 @@ Not adopted, because the plan places the synchroniser on the free-running clock.
 | sg13g2_or2_1 of CLK and PD       | 0.38 uA            | 3.63 us      |
 
 The OR gate is preferred. It holds the synchroniser clock high in power-down, so a release of PD while CLK is high gives no early edge and the SYNC state keeps its two cycles. The AND gate gives an early edge in that case, which shortens SYNC by up to half a cycle. With the OR gate, asserting PD while CLK is low gives one clock edge to flip-flops whose reset arrives first through a single inverter, and the testbench's check on the gated clock must then allow that edge.
+
+With the sequencer as built, the whole IP draws 3.27 uA in power-down at the fast corner with the clock running (power bench, synthesised sequencer as transistors, schematic), within the 5 uA of the specification, so neither variant is adopted yet.
