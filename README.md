@@ -47,7 +47,7 @@ The table below gives each row of the specification as measured by `signoff run 
 | Model cutoff against transistors | 10 % | | | | open, model not built |
 | Sequencer flow slack and violations | 0 | | | | open, flow not built |
 
-The typical-corner whole-circuit row (function_typical) is met at 9.3 %. The wake-up at 200 nA and 50 uA is recorded by `make wakeup` in runs/wakeup.txt. The translinear element's VEB at the three corners is in doc/translinear_element.md, and the design review record is doc/design_review.rst. Area is not reported yet, because nothing is drawn.
+The typical-corner whole-circuit row (function_typical) is met at 9.3 %. The wake-up at 200 nA and 50 uA is recorded by `make wakeup` in runs/wakeup.txt (schematic): READY comes 3.65 us after PD falls at every corner and current, and the output at READY is 76 / 37736 / 75 % from final at 200 nA and 70 / 102 / 16 % at 50 uA (tt / slow / fast), for the reason given in doc/failures/wakeup_settle.md. The translinear element's VEB at the three corners is in doc/translinear_element.md, and the design review record is doc/design_review.rst. Area is not reported yet, because nothing is drawn.
 
 ## 3 Use
 
