@@ -4,37 +4,19 @@
 # wrdata writes one "freq value" pair per vector: for a complex vector the
 # pair is "freq real imag". Rows must rise in frequency.
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval acfigures {}
 
 proc acfigures::read_table {path} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set rows {}
-    set lineno 0
-    foreach line [split $text \n] {
-        incr lineno
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
+    set rows [wrdata::columns $path {0 1 2}]
+    set previous {}
+    foreach row $rows {
+        set freq [lindex $row 0]
+        if {$previous ne "" && $freq <= $previous} {
+            error "$path does not rise in frequency at $freq Hz"
         }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] < 3} {
-            error "line $lineno of $path has [llength $fields] fields, not 3"
-        }
-        foreach field [lrange $fields 0 2] {
-            if {![string is double -strict $field]} {
-                error "line $lineno of $path is not numeric"
-            }
-        }
-        lassign $fields freq re im
-        if {[llength $rows] && $freq <= [lindex $rows end 0]} {
-            error "line $lineno of $path does not rise in frequency"
-        }
-        lappend rows [list $freq $re $im]
+        set previous $freq
     }
     if {[llength $rows] < 10} {
         error "$path holds only [llength $rows] rows"

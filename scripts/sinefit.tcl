@@ -7,35 +7,12 @@
 # Prints "amplitude = A" and "offset = C" from a least-squares fit of
 # a sin + b cos + c over [T_START, T_STOP]; exits 1 on any bad input.
 
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+
 namespace eval sinefit {}
 
 proc sinefit::read_samples {path column} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set handle [open $path r]
-    set text [read $handle]
-    close $handle
-    set samples {}
-    set lineno 0
-    foreach line [split $text \n] {
-        incr lineno
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "#"} {
-            continue
-        }
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] <= $column} {
-            error "line $lineno of $path has no column $column"
-        }
-        set time [lindex $fields 0]
-        set value [lindex $fields $column]
-        if {![string is double -strict $time] || ![string is double -strict $value]} {
-            error "line $lineno of $path is not numeric"
-        }
-        lappend samples [list $time $value]
-    }
-    return $samples
+    return [wrdata::columns $path [list 0 $column]]
 }
 
 # Trapezoidal least squares, so uneven transient steps weigh by duration
