@@ -1,4 +1,4 @@
-* ac.sp  cutoff of the whole front end at 1, 3, 10 and 30 uA
+* ac.sp  closed-loop response of the whole front end at 200 nA to 30 uA
 .include ../cells/shelt.spice
 .include include/seq_ready.spice
 .option method=gear reltol=1e-4
@@ -21,7 +21,7 @@ XDUT  vdd  0    sense out pd clk ready shelt
 .control
 set num_threads=1
 set wr_singlescale
-foreach cur 1u 3u 10u 30u
+foreach cur 200n 1u 3u 10u 30u
   alter ISRC dc = $cur
   op
   ac dec 50 1e4 3e7

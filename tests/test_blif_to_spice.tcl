@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ---------------------------------------------------------------------------
-# blif_to_spice_test.tcl  tests of the BLIF to SPICE converter
+# test_blif_to_spice.tcl  tests of the BLIF to SPICE converter
 # ---------------------------------------------------------------------------
 set root [file dirname [file dirname [file normalize [info script]]]]
 set converter [file join $root scripts blif_to_spice.tcl]
