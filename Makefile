@@ -39,7 +39,7 @@ wakeup: build
 	cat runs/wakeup.txt
 
 tests:
-	for test in tests/test_*.tcl tests/*.test; do tclsh $$test || exit 1; done
+	for test in tests/test_*.tcl; do tclsh $$test || exit 1; done
 
 # ---------------------------------------------------------------------------
 # Sequencer
@@ -52,7 +52,7 @@ seq-vvp: $(SEQ)/shelt_sequencer.vvp
 seq-gates: seq-gates-test $(SEQ)/shelt_sequencer_gates.spice
 
 seq-gates-test:
-	tclsh tests/blif_to_spice_test.tcl
+	tclsh tests/test_blif_to_spice.tcl
 
 # Icarus reports each edge-sensitive ifnone path of the kit's Verilog models
 # as unsupported. Those lines are dropped and every other message is shown.
