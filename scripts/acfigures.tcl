@@ -85,14 +85,38 @@ proc acfigures::magnitude_at {rows freq} {
     }
 }
 
-# Largest gain over the sweep against the first row, in dB (0 without a peak)
+# Largest gain over the sweep against the first row, in dB (0 without a
+# peak). Where the largest sample has a neighbour on each side, the peak is
+# the vertex of the parabola through the three in dB against log frequency,
+# which the sampling grid would otherwise cut short.
 proc acfigures::peaking {rows} {
     set reference [acfigures::reference $rows]
-    set peak 0.0
+    set top 0
+    set levels {}
     foreach row $rows {
-        set peak [expr {max($peak, hypot([lindex $row 1], [lindex $row 2]))}]
+        set magnitude [expr {hypot([lindex $row 1], [lindex $row 2])}]
+        lappend levels [expr {$magnitude > 0 ? 20.0 * log10($magnitude / $reference) : -1e9}]
+        if {[lindex $levels end] > [lindex $levels $top]} {
+            set top [expr {[llength $levels] - 1}]
+        }
     }
-    return [expr {20.0 * log10($peak / $reference)}]
+    set peak [lindex $levels $top]
+    if {$top > 0 && $top < [llength $rows] - 1} {
+        set x0 [expr {log10([lindex $rows [expr {$top - 1}] 0])}]
+        set x1 [expr {log10([lindex $rows $top 0])}]
+        set x2 [expr {log10([lindex $rows [expr {$top + 1}] 0])}]
+        set y0 [lindex $levels [expr {$top - 1}]]
+        set y2 [lindex $levels [expr {$top + 1}]]
+        # divided differences of the parabola y = peak + b (x - x1) + c (x - x1)^2
+        set d0 [expr {($peak - $y0) / ($x1 - $x0)}]
+        set d2 [expr {($y2 - $peak) / ($x2 - $x1)}]
+        set c [expr {($d2 - $d0) / ($x2 - $x0)}]
+        if {$c < 0} {
+            set b [expr {$d0 + $c * ($x1 - $x0)}]
+            set peak [expr {$peak - $b * $b / (4.0 * $c)}]
+        }
+    }
+    return $peak
 }
 
 # Fall of the gain at freq below the first row, in dB (positive when lower)

@@ -68,7 +68,8 @@ check "two-pole margin near 52"  [expr {$margin > 45 && $margin < 60}]
 lassign [acfigures::phase_margin [response 100 {1e4 1e4 1e4}]] margin crossing
 check "unstable loop negative"   [expr {$margin < 0}]
 
-# an inverted table (phase 180 at DC) gives the same margin
+# an inverted table (phase 180 at DC) is read as inverted negative
+# feedback: the same margin
 set inverted {}
 foreach row [response 1000 {1e3}] {
     lassign $row freq re im
@@ -99,5 +100,77 @@ lassign [acfigures::phase_margin $peaking] margin crossing
 check "peaking loop margin small" [expr {$margin > 0 && $margin < 30}]
 check "peaking loop crossing"     [expr {$crossing > 1e6 && $crossing < 1.3e6}]
 check "no cutoff fails"          [catch {acfigures::cutoff [response 1.0 {1e12}]}]
+
+# the lowest of two falling crossings, in either order: from 2 at 0 degrees
+# |T| falls through one near 3.2 kHz and again near 32 MHz, the phase there
+# set by hand
+proc two_falls {first second} {
+    set rows {}
+    set magnitudes {2.0 2.0 0.5 0.5 2.0 2.0 0.5 0.5}
+    set phases [list 0.0 $first $first $first $second $second $second $second]
+    set freq 1e2
+    foreach m $magnitudes p $phases {
+        set radians [expr {$p * acos(-1) / 180.0}]
+        lappend rows [list $freq [expr {$m * cos($radians)}] [expr {$m * sin($radians)}]]
+        set freq [expr {$freq * 10}]
+    }
+    return $rows
+}
+lassign [acfigures::phase_margin [two_falls -150.0 -100.0]] margin crossing peak
+check "worse fall first"         [expr {abs($margin - 30.0) < 1e-9 && abs($crossing / sqrt(1e7) - 1) < 1e-9}]
+lassign [acfigures::phase_margin [two_falls -100.0 -150.0]] margin crossing peak
+check "worse fall second"        [expr {abs($margin - 30.0) < 1e-9 && abs($crossing / sqrt(1e15) - 1) < 1e-9}]
+check "peak of |T| in dB"        [expr {abs($peak - 20 * log10(2.0)) < 1e-9}]
+lassign [acfigures::phase_margin [response 1000 {1e3}]] margin crossing peak
+check "one-pole peak at 100 Hz"  [expr {abs($peak - 20 * log10(1000 / sqrt(1.01))) < 1e-6}]
+fails "one row fails"            {acfigures::phase_margin {{1e3 2.0 0.0}}} "loop gain needs two rows or more"
+fails "zero loop fails"          {acfigures::phase_margin {{1e3 0 0} {1e4 0 0}}} "loop gain is zero throughout"
+fails "above one at the top"     {acfigures::phase_margin [response 1e9 {1e3}]} "loop gain stays above one at the top of the sweep"
+
+# ---------------------------------------------------------------------------
+# Peaking and attenuation
+# ---------------------------------------------------------------------------
+# gain / (1 - x^2 + j x / Q), x = f / f0, 50 points a decade from 10 kHz to
+# 30 MHz as the ac bench sweeps. Known answers: peaking 20 log10(Q /
+# sqrt(1 - 1/(4 Q^2))) above Q = 1/sqrt(2), none below; cutoff and the fall
+# at twice the cutoff from |H|^2 = 1 / ((1 - x^2)^2 + (x/Q)^2):
+#   Q = 0.7071  fc = 1.0000 f0   fall 12.304 dB   peaking 0
+#   Q = 1       fc = 1.2720 f0   fall 15.613 dB   peaking 1.2494 dB
+#   Q = 2       fc = 1.4845 f0   fall 18.013 dB   peaking 6.3009 dB
+proc second_order {f0 q {gain 1.0}} {
+    set rows {}
+    set count [expr {int(round(50 * log10(3e7 / 1e4)))}]
+    for {set k 0} {$k <= $count} {incr k} {
+        set freq [expr {1e4 * pow(10.0, $k / 50.0)}]
+        set x [expr {$freq / $f0}]
+        set dre [expr {1 - $x * $x}]
+        set dim [expr {$x / $q}]
+        set d2 [expr {$dre * $dre + $dim * $dim}]
+        lappend rows [list $freq [expr {$gain * $dre / $d2}] [expr {-$gain * $dim / $d2}]]
+    }
+    return $rows
+}
+
+set known {0.70710678 1.0 12.30449 0.0   1.0 1.27202 15.61297 1.24939   2.0 1.48451 18.01261 6.30089}
+foreach {q ratio fall peaking} $known {
+    set rows [second_order 1e6 $q 0.8]
+    set fc [acfigures::cutoff $rows]
+    check "Q $q cutoff"             [expr {abs($fc / 1e6 / $ratio - 1) < 1e-3}]
+    check "Q $q peaking"            [expr {abs([acfigures::peaking $rows] - $peaking) < 0.005}]
+    check "Q $q fall at twice fc"   [expr {abs([acfigures::attenuation $rows [expr {2 * $fc}]] - $fall) < 0.02}]
+}
+set rows [second_order 1e6 0.5]
+check "Q 0.5 no peaking"         [expr {abs([acfigures::peaking $rows]) < 1e-9}]
+check "inverted gain, same peak" [expr {abs([acfigures::peaking [second_order 1e6 2.0 -3.0]] - 6.30089) < 0.005}]
+check "peak between two rows"    [expr {abs([acfigures::peaking [second_order 1.02e6 2.0]] - 6.30089) < 0.005}]
+check "peak at the last row"     [expr {abs([acfigures::peaking {{1 1 0} {2 1.5 0} {3 2 0} {4 3 0} {5 4 0} {6 5 0} {7 6 0} {8 7 0} {9 8 0} {10 10 0}}] - 20.0) < 1e-9}]
+check "fall at fc is 3 dB"       [expr {abs([acfigures::attenuation $rows [acfigures::cutoff $rows]] - 10 * log10(2)) < 1e-3}]
+check "fall at first row is 0"   [expr {[acfigures::attenuation $rows 1e4] == 0.0}]
+check "magnitude between rows"   [expr {abs([acfigures::magnitude_at {{1e3 1 0} {1e4 0 0.01}} [expr {sqrt(1e7)}]] - 0.1) < 1e-12}]
+fails "fall above the sweep"     {acfigures::attenuation [second_order 1e7 0.7] 4e7} "4e+07 Hz lies outside the sweep*"
+fails "fall below the sweep"     {acfigures::attenuation [second_order 1e7 0.7] 1e3} "1000 Hz lies outside the sweep*"
+fails "zero low-frequency gain"  {acfigures::peaking [second_order 1e6 1.0 0.0]} "zero response at the first frequency"
+fails "falling frequencies"      {acfigures::check_rows demo [lreverse [second_order 1e6 1.0]]} "demo does not rise in frequency at *"
+fails "short table"              {acfigures::check_rows demo [lrange [second_order 1e6 1.0] 0 8]} "demo holds only 9 rows"
 
 finish

@@ -14,6 +14,7 @@ vinj    loopb    loopa    dc 0 ac 1
 iinj    0        loopa    dc 0 ac 0
 
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 ac dec 10 1k 1g
