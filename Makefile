@@ -11,7 +11,7 @@ SEQ          := build/seq
 SEQ_RTL      := rtl/shelt_sequencer.sv
 SEQ_PORTS    := VDD VSS CLK PD BIAS_EN PRE PRE_N READY PARK_N
 
-.PHONY: build whole te wakeup tests sequencer seq-vvp seq-gates seq-gates-test
+.PHONY: build whole te wakeup crossed tests sequencer seq-vvp seq-gates seq-gates-test
 
 # ---------------------------------------------------------------------------
 # Main job and build
@@ -37,6 +37,25 @@ wakeup: build
 	    done; \
 	done
 	cat runs/wakeup.txt
+
+# Shortest bench of each block at the crossed corners of supply and
+# temperature, outside CI, two runs at a time. Every run is kept in
+# runs/crossed.txt, failures too.
+CROSSED_CONFIG := benches/crossed/crossed.toml
+CROSSED_RUNS   := build/crossed
+
+crossed: build
+	rm -rf $(CROSSED_RUNS) runs/crossed.txt
+	mkdir -p $(CROSSED_RUNS) runs
+	date +%s > $(CROSSED_RUNS)/start
+	tclsh scripts/crossed.tcl pairs $(CROSSED_CONFIG) | xargs -P 2 -n 2 sh -c ' \
+	    stem=$(CROSSED_RUNS)/$$0.$$1; \
+	    /usr/bin/time -f "%e %U %S" -o $$stem.time \
+	        signoff sim $(CROSSED_CONFIG) $$0 --corner $$1 -j 1 --out $$stem > $$stem.out 2>&1; \
+	    echo $$? > $$stem.status'
+	date +%s > $(CROSSED_RUNS)/stop
+	tclsh scripts/crossed.tcl report $(CROSSED_CONFIG) $(CROSSED_RUNS) runs/crossed.txt; \
+	    status=$$?; cat runs/crossed.txt; exit $$status
 
 tests:
 	for test in tests/test_*.tcl tests/*.test; do tclsh $$test || exit 1; done

@@ -1,0 +1,489 @@
+# ---------------------------------------------------------------------------
+# crossed.tcl  block figures at the crossed corners
+# ---------------------------------------------------------------------------
+# Usage:
+#   tclsh scripts/crossed.tcl pairs CONFIG               bench and corner of each run
+#   tclsh scripts/crossed.tcl core_dc DIR                post step of the core_dc bench
+#   tclsh scripts/crossed.tcl report CONFIG RUNS OUT     the record of make crossed
+
+namespace eval crossed {}
+
+# ---------------------------------------------------------------------------
+# Figures shown and their targets
+# ---------------------------------------------------------------------------
+# Each figure is followed by its targets: {min|max BOUND SOURCE} or
+# {window LOW HIGH SOURCE}. A figure with no target is printed only.
+set crossed::shown {
+    te {
+        veb_200n_v       {}
+        veb_1u_v         {}
+        veb_10u_v        {}
+        veb_50u_v        {}
+        log_dev_pct      {}
+        vt_fit_mv        {}
+        ec_log_pct       {{max 1 "block: element E and C currents"}}
+        veb_int_iu_v     {}
+        ec_int_pct       {{max 1 "block: element E and C currents"}}
+    }
+    core_dc {
+        gain_err_pct     {{max 15 "limit dc_transfer, core alone"}}
+        x_min_v          {{min 0.55 "block: level plan, X"}}
+        state_headroom_v {{min 0.15 "block: level plan, V1 and V2"}}
+        out_max_v        {{max 0.5 "block: level plan, OUT"}}
+        idd_max_ua       {}
+    }
+    bias_dc {
+        iu_ua            {}
+        vset_v           {{window 0.385 0.415 "block: VSET within 15 mV"}}
+        vset_0c_v        {{window 0.385 0.415 "block: VSET within 15 mV"}}
+        vset_85c_v       {{window 0.385 0.415 "block: VSET within 15 mV"}}
+        vset_slope_40c_mv_k {}
+        iu_supply_pct    {{max 1 "block: IU over 1.08 to 1.32 V"}}
+        out_err_pct      {}
+    }
+    startup {
+        settle_us        {{max 1.5 "limit startup"}}
+        iu_ua            {}
+        vset_v           {{window 0.385 0.415 "block: VSET within 15 mV"}}
+        iu_peak_ua       {}
+        vset_peak_v      {}
+        idd_on_ua        {}
+        idd_off_ua       {}
+    }
+    conveyor_dc {
+        sense_err_mv     {{max 25 "limit sense_node, conveyor alone"}}
+        x_min_v          {{min 0.55 "block: level plan, X"}}
+        cgg_min_v        {}
+        cgg_max_v        {}
+        x_gain_err_pct   {}
+        idd_ua_10u       {}
+    }
+    seq_gates {
+        ready_us         {{max 5 "limit wakeup_ready"}
+                          {window 3.6 3.7 "block: 36 cycles and the synchroniser"}}
+        idd_off_ua       {{max 0.5 "block: power-down share of the sequencer"}}
+        idd_on_ua        {}
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Configuration
+# ---------------------------------------------------------------------------
+# Reads the corners and benches of a configuration written as tables of
+# key = "string" or key = number. Any other line is an error.
+proc crossed::read_config {path} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+
+    set corners {}
+    set benches {}
+    set table ""
+    set entry {}
+    set number 0
+    foreach line [concat $lines {{[[end]]}}] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[regexp {^\[\[?([a-z_.]+)\]\]?$} $line -> name]} {
+            if {$table eq "corner"} {
+                lappend corners $entry
+            } elseif {$table eq "bench"} {
+                lappend benches $entry
+            }
+            set table $name
+            set entry {}
+            continue
+        }
+        if {[regexp {^([A-Za-z_]+)\s*=\s*"([^"]*)"$} $line -> key value]
+            || [regexp {^([A-Za-z_]+)\s*=\s*([-+0-9.eE]+)$} $line -> key value]} {
+            dict set entry $key $value
+            continue
+        }
+        error "$path line $number not read: $line"
+    }
+
+    foreach corner $corners {
+        foreach key {name process vdd temp} {
+            if {![dict exists $corner $key]} {
+                error "$path: a corner has no $key"
+            }
+        }
+    }
+    foreach bench $benches {
+        if {![dict exists $bench name]} {
+            error "$path: a bench has no name"
+        }
+    }
+    if {[llength $corners] == 0 || [llength $benches] == 0} {
+        error "$path holds no corner or no bench"
+    }
+    return [list $corners $benches]
+}
+
+proc crossed::passives {corner} {
+    set res [expr {[dict exists $corner res] ? [dict get $corner res] : "typ"}]
+    set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
+    if {$res eq $cap} {
+        return "rppd and cap_cmim $res"
+    }
+    return "rppd $res, cap_cmim $cap"
+}
+
+# ---------------------------------------------------------------------------
+# Core DC post step
+# ---------------------------------------------------------------------------
+# The core_dc deck prints one line for each input current,
+#   iin=2E-07 gain=2.3575 x=1.05824 v1=1.10642 v2=1.10194 b2=... b3=... idd=
+# followed by "-i(vdd) = N". The six currents of the deck must all be there.
+set crossed::core_currents {200e-9 1e-6 3e-6 10e-6 30e-6 50e-6}
+
+proc crossed::number {text what} {
+    if {![string is double -strict $text] || [string match -nocase *nan* $text]
+        || [string match -nocase *inf* $text]} {
+        error "$what is '$text', not a number"
+    }
+    return $text
+}
+
+proc crossed::core_points {text} {
+    set points {}
+    set lines [split $text "\n"]
+    for {set k 0} {$k < [llength $lines]} {incr k} {
+        set line [string trim [lindex $lines $k]]
+        if {![string match "iin=*" $line]} {
+            continue
+        }
+        set point {}
+        foreach field [regexp -all -inline {\S+} $line] {
+            if {![regexp {^([a-z0-9]+)=(.*)$} $field -> key value]} {
+                error "point line not read: $line"
+            }
+            if {$key ne "idd"} {
+                dict set point $key [crossed::number $value "$key in '$line'"]
+            }
+        }
+        foreach key {iin gain x v1 v2} {
+            if {![dict exists $point $key]} {
+                error "point line has no $key: $line"
+            }
+        }
+        set next [string trim [lindex $lines [expr {$k + 1}]]]
+        if {![regexp {^-i\(vdd\)\s*=\s*(\S+)$} $next -> supply]} {
+            error "no supply current after: $line"
+        }
+        dict set point idd [crossed::number $supply "supply current after '$line'"]
+        lappend points $point
+    }
+
+    set expected $crossed::core_currents
+    if {[llength $points] != [llength $expected]} {
+        error "[llength $points] points read, expected [llength $expected]"
+    }
+    foreach point $points current $expected {
+        if {abs([dict get $point iin] / $current - 1) > 1e-6} {
+            error "point at [dict get $point iin] A, expected $current A"
+        }
+    }
+    return $points
+}
+
+# Worst gain error against IOUT = 2 x IIN, lowest X, lowest headroom of the
+# integrator states below VDD, highest OUT across the 5 kohm load and the
+# highest supply current.
+proc crossed::core_figures {points vdd} {
+    crossed::number $vdd "VDD"
+    set gain_error 0.0
+    set x_min Inf
+    set state_max -Inf
+    set out_max -Inf
+    set idd_max -Inf
+    foreach point $points {
+        set gain [dict get $point gain]
+        set iin  [dict get $point iin]
+        set gain_error [expr {max($gain_error, 100.0 * abs($gain / 2.0 - 1.0))}]
+        set x_min      [expr {min($x_min, [dict get $point x])}]
+        set state_max  [expr {max($state_max, [dict get $point v1], [dict get $point v2])}]
+        set out_max    [expr {max($out_max, $gain * $iin * 5000.0)}]
+        set idd_max    [expr {max($idd_max, [dict get $point idd])}]
+    }
+    return [list \
+        gain_err_pct     $gain_error \
+        x_min_v          $x_min \
+        state_headroom_v [expr {$vdd - $state_max}] \
+        out_max_v        $out_max \
+        idd_max_ua       [expr {$idd_max * 1e6}]]
+}
+
+# ---------------------------------------------------------------------------
+# Reading one run
+# ---------------------------------------------------------------------------
+# signoff sim prints "BENCH CORNER: name=value, name=value" and a closing
+# "Not a sign-off." line. Figures that are not shown may be ranges (a name
+# printed more than once). Any other line, a missing figure or a shown value
+# that is not a number makes the run fail.
+proc crossed::run_figures {text bench corner wanted} {
+    set figures {}
+    set found 0
+    foreach line [split $text "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string match "Not a sign-off.*" $line]} {
+            continue
+        }
+        set prefix "$bench $corner: "
+        if {![string match "$prefix*" $line] || $found} {
+            error "line not read: $line"
+        }
+        set found 1
+        foreach pair [split [string range $line [string length $prefix] end] ","] {
+            if {![regexp {^\s*([A-Za-z0-9_]+)=(\S+)\s*$} $pair -> name value]} {
+                error "figure not read: '$pair'"
+            }
+            if {$name in $wanted} {
+                dict set figures $name [crossed::number $value $name]
+            }
+        }
+    }
+    if {!$found} {
+        error "no figures printed"
+    }
+    foreach name $wanted {
+        if {![dict exists $figures $name]} {
+            error "$name not printed"
+        }
+    }
+    return $figures
+}
+
+# CPU seconds of one run from "wall user system" as /usr/bin/time writes it.
+proc crossed::run_seconds {text} {
+    set fields [regexp -all -inline {\S+} [lindex [split [string trim $text] "\n"] end]]
+    if {[llength $fields] != 3} {
+        error "time not read: $text"
+    }
+    lassign $fields wall user system
+    foreach value $fields {
+        crossed::number $value "time"
+    }
+    return [list $wall [expr {$user + $system}]]
+}
+
+# ---------------------------------------------------------------------------
+# Judging
+# ---------------------------------------------------------------------------
+proc crossed::meets {value target} {
+    switch -- [lindex $target 0] {
+        max     { return [expr {$value <= [lindex $target 1]}] }
+        min     { return [expr {$value >= [lindex $target 1]}] }
+        window  { return [expr {$value >= [lindex $target 1] && $value <= [lindex $target 2]}] }
+        default { error "unknown target kind [lindex $target 0]" }
+    }
+}
+
+proc crossed::target_text {target} {
+    switch -- [lindex $target 0] {
+        max     { return "<= [lindex $target 1]" }
+        min     { return ">= [lindex $target 1]" }
+        window  { return "[lindex $target 1] to [lindex $target 2]" }
+        default { error "unknown target kind [lindex $target 0]" }
+    }
+}
+
+# ---------------------------------------------------------------------------
+# Record
+# ---------------------------------------------------------------------------
+proc crossed::read_text {path} {
+    if {![file readable $path]} {
+        error "[file tail $path] is missing"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# One run: a dict with state ok or failed, its figures or its reason, and
+# its time. The status file holds the exit code of signoff sim.
+proc crossed::load_run {runs bench corner wanted} {
+    set stem [file join $runs $bench.$corner]
+    if {[catch {
+        set status [string trim [crossed::read_text $stem.status]]
+        set text [crossed::read_text $stem.out]
+        lassign [crossed::run_seconds [crossed::read_text $stem.time]] wall cpu
+    } message]} {
+        return [dict create state failed reason $message wall 0 cpu 0]
+    }
+    set run [dict create wall $wall cpu $cpu]
+    if {$status ne "0"} {
+        set last [lindex [split [string trim $text] "\n"] end]
+        return [dict merge $run [dict create state failed reason "exit $status: $last"]]
+    }
+    if {[catch {crossed::run_figures $text $bench $corner $wanted} figures]} {
+        return [dict merge $run [dict create state failed reason $figures]]
+    }
+    return [dict merge $run [dict create state ok figures $figures]]
+}
+
+proc crossed::report {config runs} {
+    lassign [crossed::read_config $config] corners benches
+    set names {}
+    foreach corner $corners {
+        lappend names [dict get $corner name]
+    }
+
+    set out {}
+    lappend out "# runs/crossed.txt: generated by make crossed; every figure is from the schematic (signoff sim, ngspice, IHP SG13G2 models)"
+    lappend out ""
+    lappend out "Corners of $config:"
+    lappend out [format "  %-16s %-7s %-6s %-6s %s" corner process vdd temp passives]
+    foreach corner $corners {
+        lappend out [format "  %-16s %-7s %-6s %-6s %s" [dict get $corner name] \
+            [dict get $corner process] "[dict get $corner vdd] V" "[dict get $corner temp] C" \
+            [crossed::passives $corner]]
+    }
+
+    set missed {}
+    set failed {}
+    set cpu_total 0.0
+    set runs_total 0
+    foreach bench $benches {
+        set bench [dict get $bench name]
+        if {![dict exists $crossed::shown $bench]} {
+            error "no figures are listed for bench $bench"
+        }
+        set listing [dict get $crossed::shown $bench]
+        set wanted [dict keys $listing]
+
+        # every run of the bench
+        set loaded {}
+        set cpu_bench 0.0
+        foreach corner $names {
+            set run [crossed::load_run $runs $bench $corner $wanted]
+            dict set loaded $corner $run
+            set cpu_bench [expr {$cpu_bench + [dict get $run cpu]}]
+            incr runs_total
+            if {[dict get $run state] ne "ok"} {
+                lappend failed "$bench at $corner: [dict get $run reason]"
+            }
+        }
+        set cpu_total [expr {$cpu_total + $cpu_bench}]
+
+        lappend out ""
+        lappend out "== $bench ([format %.0f $cpu_bench] CPU s for six runs)"
+        set header [format "%-20s %-12s" figure target]
+        foreach corner $names {
+            append header [format " %-16s" $corner]
+        }
+        lappend out $header
+
+        foreach {name targets} $listing {
+            if {[llength $targets] == 0} {
+                set targets {{}}
+            }
+            foreach target $targets {
+                set text [expr {$target eq "" ? "" : [crossed::target_text $target]}]
+                set row [format "%-20s %-12s" $name $text]
+                foreach corner $names {
+                    set run [dict get $loaded $corner]
+                    if {[dict get $run state] ne "ok"} {
+                        append row [format " %-16s" failed]
+                        continue
+                    }
+                    set value [dict get $run figures $name]
+                    set cell [format %.4g $value]
+                    if {$target ne ""} {
+                        if {[crossed::meets $value $target]} {
+                            append cell " met"
+                        } else {
+                            append cell " missed"
+                            lappend missed "$bench $name at $corner: [format %.4g $value] against $text ([lindex $target end])"
+                        }
+                    }
+                    append row [format " %-16s" $cell]
+                }
+                if {$target ne ""} {
+                    append row "  [lindex $target end]"
+                }
+                lappend out [string trimright $row]
+            }
+        }
+    }
+
+    lappend out ""
+    lappend out "Missed ([llength $missed]):"
+    foreach line $missed {
+        lappend out "  $line"
+    }
+    lappend out ""
+    lappend out "Failed runs ([llength $failed] of $runs_total):"
+    foreach line $failed {
+        lappend out "  $line"
+    }
+
+    lappend out ""
+    set start [string trim [crossed::read_text [file join $runs start]]]
+    set stop  [string trim [crossed::read_text [file join $runs stop]]]
+    crossed::number $start "start time"
+    crossed::number $stop "stop time"
+    lappend out [format "Run time: %d s wall, %.0f CPU s (signoff sim and ngspice, user and system)" \
+        [expr {$stop - $start}] $cpu_total]
+    return [list [join $out "\n"] [llength $failed]]
+}
+
+# ---------------------------------------------------------------------------
+# Command line
+# ---------------------------------------------------------------------------
+if {[info exists argv0] && [file tail $argv0] eq "crossed.tcl"} {
+    set command [lindex $argv 0]
+    if {[catch {
+        switch -- $command {
+            pairs {
+                if {[llength $argv] != 2} {
+                    error "usage: crossed.tcl pairs CONFIG"
+                }
+                lassign [crossed::read_config [lindex $argv 1]] corners benches
+                foreach bench $benches {
+                    foreach corner $corners {
+                        puts "[dict get $bench name] [dict get $corner name]"
+                    }
+                }
+                set failures 0
+            }
+            core_dc {
+                if {[llength $argv] != 2} {
+                    error "usage: crossed.tcl core_dc DIR"
+                }
+                if {![info exists ::env(SIGNOFF_VDD)]} {
+                    error "SIGNOFF_VDD is not set"
+                }
+                set text [crossed::read_text [file join [lindex $argv 1] run.log]]
+                set figures [crossed::core_figures [crossed::core_points $text] $::env(SIGNOFF_VDD)]
+                foreach {name value} $figures {
+                    puts [format "%s = %.5g" $name $value]
+                }
+                set failures 0
+            }
+            report {
+                if {[llength $argv] != 4} {
+                    error "usage: crossed.tcl report CONFIG RUNS OUT"
+                }
+                lassign [crossed::report [lindex $argv 1] [lindex $argv 2]] text failures
+                set channel [open [lindex $argv 3] w]
+                puts $channel $text
+                close $channel
+            }
+            default {
+                error "usage: crossed.tcl pairs|core_dc|report ..."
+            }
+        }
+    } message]} {
+        puts stderr "crossed: $message"
+        exit 1
+    }
+    exit [expr {$failures > 0}]
+}
