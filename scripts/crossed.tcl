@@ -386,7 +386,7 @@ proc crossed::report {config runs} {
         foreach corner $names {
             append header [format " %-16s" $corner]
         }
-        lappend out $header
+        lappend out [string trimright $header]
 
         foreach {name targets} $listing {
             if {[llength $targets] == 0} {
