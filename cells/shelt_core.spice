@@ -34,12 +34,22 @@ XMPB  PB  PB  VDD VDD sg13_lv_pmos w=96u ng=12 l=8u ad=33p as=33p pd=195u ps=195
 XCPB  PB  VSS cparasitic c=20f
 XCFP  PB  VDD cap_cmim w=40u l=40u
 
+* NS and NC: the level-shift sinks copy a PB unit, so that their ratio to
+* the charge sources is set by PMOS units alone. The unit runs through two
+* stacked diodes, a copy of the sink under a copy of its cascode, so every
+* sink runs at the reference diode's own drain voltage.
+XMRP  NC  PB  VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
+XMRC  NC  NC  NS  VSS sg13_lv_nmos w=128u ng=16 l=4u ad=22p as=22p pd=140u ps=140u
+XMR   NS  NS  VSS VSS sg13_lv_nmos w=16u ng=4 l=16u ad=5.4p as=5.4p pd=35u ps=35u
+XCNS  NS  VSS cap_cmim w=20u l=20u
+XCNC  NC  VSS cap_cmim w=10u l=10u
+
 * ---------------------------------------------------------------------------
 * Signal path
 * ---------------------------------------------------------------------------
 XCOMP VDD VSS X   XB  NB  PB  EN  shelt_compressor
-XINT1 VDD VSS XB  V1  B2  B2F NB  PB  PARK_N shelt_integrator
-XINT2 VDD VSS B2  V2  B3  B3F NB  PB  PARK_N shelt_integrator
+XINT1 VDD VSS XB  V1  B2  B2F NB  PB  NS  NC  PARK_N shelt_integrator
+XINT2 VDD VSS B2  V2  B3  B3F NB  PB  NS  NC  PARK_N shelt_integrator
 XEXP  VDD VSS B3  OUT FB  NB  PB  EN  shelt_expander
 
 * integrator capacitors, 8.6 pF each, bottom plate on VDD so the states

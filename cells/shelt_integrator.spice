@@ -5,25 +5,31 @@
 * the input element and by the level shift, which takes exactly one IU, so
 * the net loss current is IU. OUT and OUTF are joined by the parent; the
 * loop bench opens the shift's active diode there.
-.subckt shelt_integrator VDD VSS IN STATE OUT OUTF NB PB PARK_N
+.subckt shelt_integrator VDD VSS IN STATE OUT OUTF NB PB NS NC PARK_N
 
 * input element, E on the capacitor node
 XTA   STATE IN  VSS NB  VDD VSS shelt_te_int
 
 * charge source, 2 units of the PB line; VSD stays above 0.15 V
-XMC1  STATE PB  VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
-XMC2  STATE PB  VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
+XMC1  STATE PB  VDD VDD sg13_lv_pmos w=24.4u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
+XMC2  STATE PB  VDD VDD sg13_lv_pmos w=24.4u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
 
 * level shift down by VEB at IU, as an active diode: its C is held by a
 * one-unit sink and lifted into B by a PMOS follower, because VEB of this
 * kind is near zero and a plain diode would leave the output in triode
 XTS   STATE OUT CS  NB  VDD VSS shelt_te_int
-XMS   CS  NB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+
+* shift sink, a copy of the core's NS reference: the NC cascode holds its
+* drain at the reference's own 0.1 V while CS follows the state over 0.2 to
+* 0.85 V, because the output conductance of an uncascoded sink moved the
+* shift by up to 11 mV; 256 um2 for matching
+XMSC  CS  NC  MS  VSS sg13_lv_nmos w=128u ng=16 l=4u ad=22p as=22p pd=140u ps=140u
+XMS   MS  NS  VSS VSS sg13_lv_nmos w=16u ng=4 l=16u ad=5.4p as=5.4p pd=35u ps=35u
 
 * dominant pole of the active diode: gm of the shift at IU into 1.2 pF puts
 * its crossing near 6 MHz, under the follower and output-gate poles
 XCC   CS  VSS cap_cmim w=28u l=28u
-XMF   VSS CS  OUTF OUTF sg13_lv_pmos w=16u ng=4 l=0.5u ad=5.4p as=5.4p pd=35u ps=35u   $ wide, so CS keeps the sink saturated at slow
+XMF   VSS CS  OUTF OUTF sg13_lv_pmos w=32u ng=8 l=0.5u ad=11p as=11p pd=70u ps=70u   $ wide, so CS keeps the sink cascode saturated at slow
 XMFB  OUTF PB  VDD VDD sg13_lv_pmos w=72u ng=9 l=8u ad=24p as=24p pd=145u ps=145u
 
 * parking: until the precharge the level shift's output and drain are held
@@ -36,4 +42,5 @@ XKC   CS  PARK_N VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=
 XCPS  STATE VSS cparasitic c=30f
 XCPO  OUT VSS cparasitic c=10f
 XCPC  CS  VSS cparasitic c=5f
+XCPM  MS  VSS cparasitic c=5f
 .ends shelt_integrator

@@ -61,11 +61,12 @@ XCPR  R   VSS cparasitic c=2f
 .subckt shelt_te_int E B C NB VDD VSS
 
 * output device in weak inversion at IU
-XM0   C   G   E   E   sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XM0   C   G   E   E   sg13_lv_pmos w=40u ng=20 l=2u ad=8.0p as=8.8p pd=80u ps=84u
 
-* dense follower in the isolated p-well, VGS about 0.4 V at IU; 32 um2
-* keeps its offset, which enters the loop directly, near 0.7 mV
-XMF   VDD B   G   G   sg13_lv_nmos w=4u  l=8u ad=1.4p as=1.4p pd=8.7u ps=8.7u
+* dense follower in the isolated p-well, VGS about 0.55 V at IU, which
+* keeps the charge sources 0.3 V or more from VDD; 32 um2 keeps its offset,
+* which enters the loop directly, near 0.7 mV
+XMF   VDD B   G   G   sg13_lv_nmos w=3u  l=12u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
 * follower sink, one unit of IU
 XMB   G   NB  VSS VSS sg13_lv_nmos w=2u  l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
