@@ -24,14 +24,14 @@ XMS   REP PBP VDD VDD sg13_lv_pmos w=192u ng=24 l=8u ad=65p as=65p pd=390u ps=39
 * one integrator-kind element with eight output devices on one follower:
 * each output device and the follower run at the density of the integrator
 * elements, so the level matches, while X sees one follower gate
-XRM1  VSS GR  REP REP sg13_lv_pmos w=40u ng=20 l=2u ad=8.0p as=8.8p pd=80u ps=84u
-XRM2  VSS GR  REP REP sg13_lv_pmos w=40u ng=20 l=2u ad=8.0p as=8.8p pd=80u ps=84u
-XRM3  VSS GR  REP REP sg13_lv_pmos w=40u ng=20 l=2u ad=8.0p as=8.8p pd=80u ps=84u
-XRM4  VSS GR  REP REP sg13_lv_pmos w=40u ng=20 l=2u ad=8.0p as=8.8p pd=80u ps=84u
-XRM5  VSS GR  REP REP sg13_lv_pmos w=40u ng=20 l=2u ad=8.0p as=8.8p pd=80u ps=84u
-XRM6  VSS GR  REP REP sg13_lv_pmos w=40u ng=20 l=2u ad=8.0p as=8.8p pd=80u ps=84u
-XRM7  VSS GR  REP REP sg13_lv_pmos w=40u ng=20 l=2u ad=8.0p as=8.8p pd=80u ps=84u
-XRM8  VSS GR  REP REP sg13_lv_pmos w=40u ng=20 l=2u ad=8.0p as=8.8p pd=80u ps=84u
+XRM1  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM2  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM3  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM4  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM5  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM6  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM7  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
+XRM8  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 XRF   VDD VLOG GR GR  sg13_lv_nmos w=3u  l=12u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XRB   GR  NBP VSS VSS sg13_lv_nmos w=2u  l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XRC   VLOG GR cap_cmim w=8u l=8u

@@ -61,7 +61,7 @@ XCPR  R   VSS cparasitic c=2f
 .subckt shelt_te_int E B C NB VDD VSS
 
 * output device in weak inversion at IU
-XM0   C   G   E   E   sg13_lv_pmos w=40u ng=20 l=2u ad=8.0p as=8.8p pd=80u ps=84u
+XM0   C   G   E   E   sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 
 * dense follower in the isolated p-well, VGS about 0.55 V at IU, which
 * keeps the charge sources 0.3 V or more from VDD; 32 um2 keeps its offset,
