@@ -7,31 +7,31 @@ IIB   vdd ib 1.5u
 IIN   x   0  1u
 XCORE vdd 0 x x x out ib vdd vdd v1 v2 b2 b2 b3 b3 shelt_core
 
+* reference copy of the load, to turn OUT back into a current
+IREF  0   rref 100u
+XREF  rref 0 vdd shelt_load
+
 .control
 set num_threads=1
-let currents = vector(6)
-let currents[0] = 200n
-let currents[1] = 1u
-let currents[2] = 3u
-let currents[3] = 10u
-let currents[4] = 30u
-let currents[5] = 50u
-let k = 0
-let errmax = 0
-while k < 6
-  let iin = currents[k]
-  alter IIN dc = $&iin
+let rload = 0
+foreach iin 200n 1u 10u 50u
+  alter IIN dc = $iin
   op
-  let gain = v(out) / 5000 / iin
-  let vx = v(x)
-  let vv1 = v(v1)
-  let vv2 = v(v2)
-  let vb2 = v(b2)
-  let vb3 = v(b3)
-  let iout = v(out)/5000
-  echo "iin=$&iin gain=$&gain x=$&vx v1=$&vv1 v2=$&vv2 b2=$&vb2 b3=$&vb3 idd=" 
-  print -i(Vdd)
-  let k = k + 1
+  let rload = v(rref) / 100u
+  let gain = v(out) / rload / $iin
+  let gain_err = 100 * abs(gain / 2 - 1)
+  let x_v = v(x)
+  let v1_headroom = v(vdd) - v(v1)
+  let v2_headroom = v(vdd) - v(v2)
+  let out_v = v(out)
+  let idd = -i(Vdd) * 1e6
+  echo "gain_$iin = $&gain"
+  echo "gain_err_pct = $&gain_err"
+  echo "x_v = $&x_v"
+  echo "state_headroom_v = $&v1_headroom"
+  echo "state_headroom_v = $&v2_headroom"
+  echo "out_v = $&out_v"
+  echo "idd_ua = $&idd"
 end
 .endc
 .end
