@@ -42,9 +42,17 @@ proc ring {layer x0 y0 x1 y1 w} {
 # Place one of the kit's device generators with its origin at (ox, oy).
 # Returns the local bounding box of the generated cell.
 proc device {gen name ox oy args} {
-    global te_top
     box values 0 0 0 0
     magic::gencell sg13g2::$gen $name {*}$args
+    set local [place_at $name $ox $oy]
+    puts "DEVICE $name $gen origin ($ox, $oy) local bbox $local"
+    return $local
+}
+
+# Move an instance so that its cell's origin lies at (ox, oy); returns the
+# cell's bounding box in its own coordinates.
+proc place_at {name ox oy} {
+    global te_top
     set def [instance list celldef $name]
     load $def
     select top cell
@@ -53,7 +61,6 @@ proc device {gen name ox oy args} {
     select cell $name
     move to [expr {$ox + [lindex $local 0]}] [expr {$oy + [lindex $local 1]}]
     select clear
-    puts "DEVICE $name $gen origin ($ox, $oy) local bbox $local"
     return $local
 }
 
@@ -67,7 +74,7 @@ proc pin {name layer x0 y0 x1 y1} {
     port make [incr te_port]
 }
 
-# Check in Magic, write the cell and its GDS, and report the cell's size.
+# Write the cell and its GDS, check in Magic, and report the cell's size.
 proc te_end {} {
     global te_top
     load $te_top
@@ -75,6 +82,12 @@ proc te_end {} {
     set b [box values]
     set w [expr {[lindex $b 2] - [lindex $b 0]}]
     set h [expr {[lindex $b 3] - [lindex $b 1]}]
+    # The GDS is written before Magic's own check, which leaves the output
+    # style at its DRC style (no pSD over an rppd, for one).
+    writeall force
+    cif ostyle gdsii
+    gds write ${te_top}.gds
+    puts "WROTE [file join [pwd] ${te_top}.gds]"
     drc on
     drc style drc(full)
     drc check
@@ -86,9 +99,6 @@ proc te_end {} {
     foreach {why boxes} [drc listall why] {
         puts "MAGIC_DRC [llength $boxes] x $why"
     }
-    writeall force
-    gds write ${te_top}.gds
-    puts "WROTE [file join [pwd] ${te_top}.gds]"
 }
 
 # A tap: contact area (psc or nsc) inside its diffusion (psd or nsd) by
@@ -107,3 +117,95 @@ proc tapring {contact x0 y0 x1 y1 w} {
     ring $contact $x0 $y0 $x1 $y1 $w
     ring m1 $x0 $y0 $x1 $y1 $w
 }
+
+# ---------------------------------------------------------------------------
+# Rows and a channel of Metal3 buses
+# ---------------------------------------------------------------------------
+# A MOS is drawn in one row with its left edge at x0 and its diffusion top at
+# ytop. Its drain columns carry Metal2 (viadrn), its gates are joined by the
+# generator's Metal2 strip above the fingers, and its source columns are
+# carried down in Metal1 to a strap under the row. Drain, gate and source
+# then leave to the right in Metal2 and drop onto the Metal3 bus of their net
+# (te_bus) with a Via2. The bulk tap lies under the source strap: merged with
+# it where the bulk is the source, else taken to the bulk's bus on its own.
+# Returns {left bottom right top} of the row's diffusion and taps.
+set te_bus [dict create]
+set te_via [dict create]
+
+proc bus_at {net x} {
+    global te_bus
+    dict set te_bus $net $x
+}
+
+# A Via2 onto the bus of net at height y0..y1, and the Metal2 that reaches it
+# from x.
+proc to_bus {net x y0 y1} {
+    global te_bus te_via
+    set bx [dict get $te_bus $net]
+    rect m2 $x $y0 [expr {$bx + 0.6}] $y1
+    rect via2 [expr {$bx + 0.1}] $y0 [expr {$bx + 0.5}] $y1
+    dict lappend te_via $net $y0 $y1
+}
+
+# Draw every bus from its lowest to its highest via.
+proc draw_buses {} {
+    global te_bus te_via
+    dict for {net ys} $te_via {
+        set bx [dict get $te_bus $net]
+        set lo [tcl::mathfunc::min {*}$ys]
+        set hi [tcl::mathfunc::max {*}$ys]
+        rect m3 $bx [expr {$lo - 0.1}] [expr {$bx + 0.6}] [expr {$hi + 0.1}]
+    }
+}
+
+# The span of a bus, for its label.
+proc bus_span {net} {
+    global te_bus te_via
+    set ys [dict get $te_via $net]
+    return [list [dict get $te_bus $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+}
+
+proc mos {gen name x0 ytop w l nf d g s b {bulk merge}} {
+    set p [expr {$l + 0.38}]
+    set hw [expr {$nf * $p / 2.0 + 0.15}]
+    set ox [expr {$x0 + $hw}]
+    set dt [expr {$w / 2.0 - 0.095}]
+    set oy [expr {$ytop - $dt}]
+    set db [expr {$oy - $w / 2.0 - 0.095}]
+    set dt $ytop
+    # drain Metal2 on the lower 70 % of each drain column, clear of the gate
+    # strip's ears above the fingers (M2.b)
+    device $gen $name $ox $oy w $w l $l nf $nf guard 0 topc 1 botc 0 conn_gates 1 \
+        viasrc 0 viadrn +70 viagate 100
+    set xr [expr {$ox + $hw + 0.6}]
+    # drain strap across the drain columns
+    set mid [expr {$oy - 0.095}]
+    to_bus $d [expr {$ox - $nf * $p / 2.0 - 0.1}] [expr {$mid - 0.3}] [expr {$mid + 0.1}]
+    # gate strip out to the right
+    to_bus $g [expr {$ox + ($nf - 1) * $p / 2.0}] [expr {$dt + 0.12}] [expr {$dt + 0.32}]
+    # source columns down to a Metal1 strap under the row
+    set sx0 {}
+    for {set k 1} {$k <= $nf} {incr k 2} {
+        set x [expr {$ox + ($k - $nf / 2.0) * $p}]
+        if {$sx0 eq {}} { set sx0 [expr {$x - 0.13}] }
+        rect m1 [expr {$x - 0.13}] [expr {$db - 0.6}] [expr {$x + 0.13}] [expr {$db + 0.2}]
+    }
+    rect m1 $sx0 [expr {$db - 0.6}] [expr {$xr + 0.1}] [expr {$db - 0.3}]
+    rect via1 [expr {$xr - 0.3}] [expr {$db - 0.65}] [expr {$xr + 0.1}] [expr {$db - 0.25}]
+    to_bus $s [expr {$xr - 0.3}] [expr {$db - 0.6}] [expr {$db - 0.3}]
+    # bulk tap under the source strap
+    set contact [expr {[string match *pmos $gen] ? "nsc" : "psc"}]
+    set tx0 [expr {$ox - $hw + 0.1}]
+    tap $contact $tx0 [expr {$db - 1.2}] [expr {$xr - 0.6}] [expr {$db - 0.9}]
+    if {$bulk eq "merge"} {
+        if {$b ne $s} { error "$name: a merged tap needs bulk = source" }
+        rect m1 $tx0 [expr {$db - 1.26}] [expr {$xr + 0.1}] [expr {$db - 0.3}]
+    } else {
+        rect m1 $tx0 [expr {$db - 1.26}] [expr {$xr + 0.1}] [expr {$db - 0.84}]
+        rect via1 [expr {$xr - 0.3}] [expr {$db - 1.3}] [expr {$xr + 0.1}] [expr {$db - 0.9}]
+        to_bus $b [expr {$xr - 0.3}] [expr {$db - 1.25}] [expr {$db - 0.95}]
+    }
+    return [list [expr {$ox - $hw}] [expr {$db - 1.27}] $xr $dt]
+}
+
+
