@@ -10,6 +10,16 @@ crashbackups stop
 drc off
 units microns
 
+# Run a layout script's body; any error stops Magic with exit status 1, so
+# that a build that calls the script fails, and a finished body exits 0.
+proc te_run {body} {
+    if {[catch {uplevel #0 $body} problem]} {
+        puts stderr "layout: $problem"
+        exit 1
+    }
+    exit 0
+}
+
 set te_root [pwd]
 set te_build [file join $te_root build layout]
 file mkdir $te_build
@@ -27,6 +37,8 @@ proc te_begin {name} {
 
 # Paint one rectangle.
 proc rect {layer x0 y0 x1 y1} {
+    if {[tech layers $layer] eq ""} { error "no layer $layer in the technology" }
+    if {$x1 <= $x0 || $y1 <= $y0} { error "empty $layer rectangle $x0 $y0 $x1 $y1" }
     box values $x0 $y0 $x1 $y1
     paint $layer
 }
@@ -86,7 +98,9 @@ proc te_end {} {
     # style at its DRC style (no pSD over an rppd, for one).
     writeall force
     cif ostyle gdsii
+    file delete -force ${te_top}.gds
     gds write ${te_top}.gds
+    if {![file exists ${te_top}.gds]} { error "Magic wrote no ${te_top}.gds" }
     puts "WROTE [file join [pwd] ${te_top}.gds]"
     drc on
     drc style drc(full)
