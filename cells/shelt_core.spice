@@ -15,32 +15,32 @@
 * ---------------------------------------------------------------------------
 * Bias lines
 * ---------------------------------------------------------------------------
-* NB: the unit NMOS diode takes IU from the bias block, under a second
-* diode whose gate NC cascodes the PB copy, so that copy sees the diode's
-* own drain voltage and matches the NMOS sinks of the level shifts
-XMNC  IB  IB  NB  VSS sg13_lv_nmos w=1u l=4u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-XMNB  NB  NB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+* The lines carry 3 to 22 pF of gates and start from the rails, so each is
+* made from several units of IU: 5 for NB, 8 for PB, 2 for NS and NC. At
+* IU alone they slewed for several microseconds, past the bias phase.
+
+* NB: five units of IU into a five-unit diode, under a second diode whose
+* gate IB cascodes the PB copy, so that copy sees the diode's own drain
+* voltage
+XMNC  IB  IB  NB  VSS sg13_lv_nmos w=5u ng=5 l=4u ad=1.7p as=1.7p pd=12u ps=12u
+XMNB  NB  NB  VSS VSS sg13_lv_nmos w=10u ng=5 l=8u ad=3.4p as=3.4p pd=21u ps=21u
 XCNB  NB  VSS cparasitic c=20f
 
-* bias-line filters: the noise of the bias block and of the line diodes
-* would otherwise move every source of the core together
-XCFN  NB  VSS cap_cmim w=40u l=40u
-
-* PB: four unit copies of IU into four unit PMOS diodes; the line carries
-* about 30 pF of gates, and 4 IU brings it up within the bias phase
-XMNQ  PB  IB  PQ  VSS sg13_lv_nmos w=4u ng=4 l=4u ad=1.4p as=1.4p pd=8.7u ps=8.7u
-XMNP  PQ  NB  VSS VSS sg13_lv_nmos w=8u ng=4 l=8u ad=2.7p as=2.7p pd=17u ps=17u
-XMPB  PB  PB  VDD VDD sg13_lv_pmos w=96u ng=12 l=8u ad=33p as=33p pd=195u ps=195u
+* PB: eight unit copies into an eight-unit PMOS diode; its units are 4 um
+* long, against 8 um in the charge sources, to keep the line light, which
+* moves IU of the integrators by a few percent and the cutoff with it
+XMNQ  PB  IB  PQ  VSS sg13_lv_nmos w=8u ng=8 l=4u ad=2.7p as=2.7p pd=17u ps=17u
+XMNP  PQ  NB  VSS VSS sg13_lv_nmos w=16u ng=8 l=8u ad=5.4p as=5.4p pd=35u ps=35u
+XMPB  PB  PB  VDD VDD sg13_lv_pmos w=96u ng=12 l=4u ad=33p as=33p pd=195u ps=195u
 XCPB  PB  VSS cparasitic c=20f
-XCFP  PB  VDD cap_cmim w=40u l=40u
 
-* NS and NC: the level-shift sinks copy a PB unit, so that their ratio to
-* the charge sources is set by PMOS units alone. The unit runs through two
+* NS and NC: the level-shift sinks copy PB units, so that their ratio to
+* the charge sources is set by PMOS units alone. Two units run through two
 * stacked diodes, a copy of the sink under a copy of its cascode, so every
 * sink runs at the reference diode's own drain voltage.
-XMRP  NC  PB  VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
-XMRC  NC  NC  NS  VSS sg13_lv_nmos w=128u ng=16 l=4u ad=22p as=22p pd=140u ps=140u
-XMR   NS  NS  VSS VSS sg13_lv_nmos w=16u ng=4 l=16u ad=5.4p as=5.4p pd=35u ps=35u
+XMRP  NC  PB  VDD VDD sg13_lv_pmos w=48u ng=6 l=8u ad=16p as=16p pd=98u ps=98u
+XMRC  NC  NC  NS  VSS sg13_lv_nmos w=128u ng=16 l=2u ad=22p as=22p pd=140u ps=140u
+XMR   NS  NS  VSS VSS sg13_lv_nmos w=32u ng=8 l=16u ad=11p as=11p pd=70u ps=70u
 XCNS  NS  VSS cap_cmim w=20u l=20u
 XCNC  NC  VSS cap_cmim w=10u l=10u
 

@@ -23,14 +23,14 @@ XTS   STATE OUT CS  NB  VDD VSS shelt_te_int
 * drain at the reference's own 0.1 V while CS follows the state over 0.2 to
 * 0.85 V, because the output conductance of an uncascoded sink moved the
 * shift by up to 11 mV; 256 um2 for matching
-XMSC  CS  NC  MS  VSS sg13_lv_nmos w=128u ng=16 l=4u ad=22p as=22p pd=140u ps=140u
+XMSC  CS  NC  MS  VSS sg13_lv_nmos w=64u ng=8 l=2u ad=11p as=11p pd=70u ps=70u
 XMS   MS  NS  VSS VSS sg13_lv_nmos w=16u ng=4 l=16u ad=5.4p as=5.4p pd=35u ps=35u
 
 * dominant pole of the active diode: gm of the shift at IU into 1.2 pF puts
 * its crossing near 6 MHz, under the follower and output-gate poles
 XCC   CS  VSS cap_cmim w=28u l=28u
 XMF   VSS CS  OUTF OUTF sg13_lv_pmos w=32u ng=8 l=0.5u ad=11p as=11p pd=70u ps=70u   $ wide, so CS keeps the sink cascode saturated at slow
-XMFB  OUTF PB  VDD VDD sg13_lv_pmos w=72u ng=9 l=8u ad=24p as=24p pd=145u ps=145u
+XMFB  OUTF PB  VDD VDD sg13_lv_pmos w=18u ng=3 l=2u ad=6.1p as=6.1p pd=37u ps=37u
 
 * parking: until the precharge the level shift's output and drain are held
 * at VDD, so that the elements that it drives stay off and its follower

@@ -7,20 +7,22 @@
 .subckt shelt_precharge VDD VSS VLOG PRE PRE_N PARK_N V1 V2 IB
 
 * ---------------------------------------------------------------------------
-* Bias, on from the bias phase to the end of the precharge
+* Bias, on whenever the bias block runs
 * ---------------------------------------------------------------------------
-* The replica's lines carry about 15 pF of gates, so they start with the
-* parking (PARK_N low) and are settled when PRE closes the switches.
-XMEN  IB  PRE NBP VSS sg13_lv_nmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-XMEK  IB  PARK_N NBP VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-XMNB  NBP NBP VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-XMNP  PBP NBP VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-XMPB  PBP PBP VDD VDD sg13_lv_pmos w=24u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
+* The replica's lines carry about 12 pF of gates and are pulled with four
+* units of IU, which settles them within the bias phase. The PBP diode is
+* 4 um long, as the core's PB diode is, so the replica runs at the density
+* of the integrator elements. The replica stays biased after the
+* precharge: switched off with PRE, its output rose while the switches
+* were still closing and kicked both states by about 20 mV.
+XMNB  IB IB VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMNP  PBP IB VSS VSS sg13_lv_nmos w=8u ng=4 l=8u ad=2.7p as=2.7p pd=17u ps=17u
+XMPB  PBP PBP VDD VDD sg13_lv_pmos w=48u ng=6 l=4u ad=16p as=16p pd=98u ps=98u
 
 * ---------------------------------------------------------------------------
 * Replica at 8 IU
 * ---------------------------------------------------------------------------
-XMS   REP PBP VDD VDD sg13_lv_pmos w=192u ng=24 l=8u ad=65p as=65p pd=390u ps=390u
+XMS   REP PBP VDD VDD sg13_lv_pmos w=195u ng=24 l=8u ad=65p as=65p pd=390u ps=390u
 * one integrator-kind element with eight output devices on one follower:
 * each output device and the follower run at the density of the integrator
 * elements, so the level matches, while X sees one follower gate
@@ -33,7 +35,7 @@ XRM6  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44
 XRM7  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 XRM8  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 XRF   VDD VLOG GR GR  sg13_lv_nmos w=3u  l=12u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-XRB   GR  NBP VSS VSS sg13_lv_nmos w=2u  l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XRB   GR  IB VSS VSS sg13_lv_nmos w=2u  l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XRC   VLOG GR cap_cmim w=8u l=8u
 
 * ---------------------------------------------------------------------------
@@ -57,7 +59,7 @@ XKP2  V2  PARK_N VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=
 
 * wire loads
 XCPR  REP VSS cparasitic c=20f
-XCPN  NBP VSS cparasitic c=10f
+XCPN  IB VSS cparasitic c=10f
 XCPG  GR  VSS cparasitic c=10f
 XCPP  PBP VSS cparasitic c=10f
 .ends shelt_precharge

@@ -26,7 +26,7 @@ XMU   G   PB  VDD VDD sg13_lv_pmos w=72u ng=9 l=4u ad=24p as=24p pd=145u ps=145u
 
 * follower sink: 10 units of IU, of which 6 return through RS, so the
 * follower runs at 4 IU (6 uA at tt) for its noise
-XMB   SF  NB  VSS VSS sg13_lv_nmos w=20u ng=10 l=8u ad=6.8p as=6.8p pd=41u ps=41u
+XMB   SF  NB  VSS VSS sg13_lv_nmos w=10u ng=5 l=4u ad=3.4p as=3.4p pd=21u ps=21u
 
 * predistortion: the replica current, mirrored 16 times, is added to the
 * follower, which lifts its VGS as the output leaves weak inversion;
