@@ -29,7 +29,7 @@ cvset   vset     0        10f
 * ---------------------------------------------------------------------------
 * Runs
 * ---------------------------------------------------------------------------
-* The figures come from bias_dc.tcl. The temperature sweep runs last because
+* The figures come from scripts/bias_dc_post.tcl. The temperature sweep runs last because
 * it leaves the circuit at its final temperature.
 .control
 set num_threads=1

@@ -4,7 +4,7 @@
 Vdd   vdd 0 {vdd}
 IIB   vdd ib 7.5u
 IIN   x   0  dc 1u ac 1
-XCORE vdd 0 x x x out ib vdd vdd v1 v2 b2 b2 b3 b3 shelt_core
+XCORE vdd 0 x x x out ib vdd vdd 0 vdd v1 v2 b2 b2 b3 b3 shelt_core
 .control
 set num_threads=1
 foreach cur 1e-6 3e-6 1e-5 3e-5

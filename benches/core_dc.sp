@@ -5,7 +5,7 @@
 Vdd   vdd 0 {vdd}
 IIB   vdd ib 7.5u
 IIN   x   0  1u
-XCORE vdd 0 x x x out ib vdd vdd v1 v2 b2 b2 b3 b3 shelt_core
+XCORE vdd 0 x x x out ib vdd vdd 0 vdd v1 v2 b2 b2 b3 b3 shelt_core
 
 * reference copy of the load, to turn OUT back into a current
 IREF  0   rref 100u

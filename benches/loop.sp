@@ -16,7 +16,7 @@ XSEQ  vdd  0    clk pd bias_en pre pre_n ready park_n shelt_sequencer
 XINV  bias_n bias_en vdd 0 sg13g2_inv_1
 XBIAS vdd  0    bias_en ib_core ib_pre ib_conv vset loopa loopb shelt_bias
 XCONV vdd  0    sense x vset ib_conv bias_n servo cgg shelt_conveyor
-XCORE vdd  0    x xb fb out ib_core bias_en park_n v1 v2 b2 b2f b3 b3f shelt_core
+XCORE vdd  0    x xb fb out ib_core bias_en park_n pre pre_n v1 v2 b2 b2f b3 b3f shelt_core
 XPRE  vdd  0    x pre pre_n park_n v1 v2 ib_pre shelt_precharge
 
 ISRC  sense 0   0

@@ -33,14 +33,14 @@ vinj    loopb    loopa    dc 0 ac 1
 iinj    0        loopa    dc 0 ac 0
 
 * The beta multiplier also has a zero-current solution. The nodeset steers
-* the operating point to the running state, and loop_bias.tcl refuses a
+* the operating point to the running state, and scripts/loop_bias_post.tcl refuses a
 * result taken in the other one.
 .nodeset v(loopa)=0.25 v(loopb)=0.25
 
 * ---------------------------------------------------------------------------
 * Run
 * ---------------------------------------------------------------------------
-* The figures come from loop_bias.tcl. The beta multiplier is positive
+* The figures come from scripts/loop_bias_post.tcl. The beta multiplier is positive
 * feedback with a DC loop gain near -9.5 dB and normally has no unity
 * crossing, in which case pm_deg is printed as 180.
 .control

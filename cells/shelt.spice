@@ -25,7 +25,7 @@ XCONV VDD VSS SENSE X VSET IB_CONV BIAS_N SERVO SERVO shelt_conveyor
 * ---------------------------------------------------------------------------
 * Log-domain filter
 * ---------------------------------------------------------------------------
-XCORE VDD VSS X X X OUT IB_CORE BIAS_EN PARK_N V1 V2 B2 B2 B3 B3 shelt_core
+XCORE VDD VSS X X X OUT IB_CORE BIAS_EN PARK_N PRE PRE_N V1 V2 B2 B2 B3 B3 shelt_core
 XPRE  VDD VSS X PRE PRE_N PARK_N V1 V2 IB_PRE shelt_precharge
 
 * wire loads

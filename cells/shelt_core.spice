@@ -10,7 +10,7 @@
 .include shelt_integrator.spice
 .include shelt_expander.spice
 
-.subckt shelt_core VDD VSS X XB FB OUT IB EN PARK_N V1 V2 B2 B2F B3 B3F
+.subckt shelt_core VDD VSS X XB FB OUT IB EN PARK_N PRE PRE_N V1 V2 B2 B2F B3 B3F
 
 * ---------------------------------------------------------------------------
 * Bias lines
@@ -18,20 +18,41 @@
 * The lines carry 3 to 22 pF of gates and start from the rails, so each is
 * made from several units of IU: 5 for NB, 8 for PB, 2 for NS and NC. At
 * IU alone they slewed for several microseconds, past the bias phase.
+*
+* NB and PB reach their gates through an rppd resistor into the line's own
+* capacitance, a low-pass near 60 kHz: the bias block's noise on IU moves
+* the level shifts at once and the states only through C1 and C2, so it
+* reaches the output above the cutoff, while IU noise far below the cutoff
+* cancels in the loop and the resistor's own noise stays there. A switch
+* shorts each resistor in the bias phase (PARK_N low) and in the
+* precharge (PRE high), so the lines settle within the bias phase and ride
+* out the steps of the precharge on their diodes; it is small, because the
+* charge it releases when the precharge ends lands on the line.
+XIPP  PARK  PARK_N VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XIPN  PARK  PARK_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 
 * NB: five units of IU into a five-unit diode, under a second diode whose
 * gate IB cascodes the PB copy, so that copy sees the diode's own drain
 * voltage
-XMNC  IB  IB  NB  VSS sg13_lv_nmos w=5u ng=5 l=4u ad=1.7p as=1.7p pd=12u ps=12u
-XMNB  NB  NB  VSS VSS sg13_lv_nmos w=10u ng=5 l=8u ad=3.4p as=3.4p pd=21u ps=21u
+XMNC  IB  IB  NBD VSS sg13_lv_nmos w=5u ng=5 l=4u ad=1.7p as=1.7p pd=12u ps=12u
+XMNB  NBD NBD VSS VSS sg13_lv_nmos w=10u ng=5 l=8u ad=3.4p as=3.4p pd=21u ps=21u
+XRNB  NBD NB  VSS rppd w=0.5u l=96u b=3
+XSNB  NB  PARK NBD VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XSNP  NB  PRE  NBD VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XCFN  NB  VSS cap_cmim w=60u l=60u
+XCND  NBD VSS cparasitic c=10f
 XCNB  NB  VSS cparasitic c=20f
 
 * PB: eight unit copies into an eight-unit PMOS diode; its units are 4 um
 * long, against 8 um in the charge sources, to keep the line light, which
 * moves IU of the integrators by a few percent and the cutoff with it
-XMNQ  PB  IB  PQ  VSS sg13_lv_nmos w=8u ng=8 l=4u ad=2.7p as=2.7p pd=17u ps=17u
-XMNP  PQ  NB  VSS VSS sg13_lv_nmos w=16u ng=8 l=8u ad=5.4p as=5.4p pd=35u ps=35u
-XMPB  PB  PB  VDD VDD sg13_lv_pmos w=96u ng=12 l=4u ad=33p as=33p pd=195u ps=195u
+XMNQ  PBD IB  PQ  VSS sg13_lv_nmos w=8u ng=8 l=4u ad=2.7p as=2.7p pd=17u ps=17u
+XMNP  PQ  NBD VSS VSS sg13_lv_nmos w=16u ng=8 l=8u ad=5.4p as=5.4p pd=35u ps=35u
+XMPB  PBD PBD VDD VDD sg13_lv_pmos w=96u ng=12 l=4u ad=33p as=33p pd=195u ps=195u
+XRPB  PBD PB  VSS rppd w=0.5u l=48u b=3
+XSPB  PB  PARK_N PBD VDD sg13_lv_pmos w=6u l=0.13u ad=2p as=2p pd=12.7u ps=12.7u
+XSPP  PB  PRE_N  PBD VDD sg13_lv_pmos w=6u l=0.13u ad=2p as=2p pd=12.7u ps=12.7u
+XCPD  PBD VSS cparasitic c=10f
 XCPB  PB  VSS cparasitic c=20f
 
 * NS and NC: the level-shift sinks copy PB units, so that their ratio to
