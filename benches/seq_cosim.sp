@@ -25,7 +25,7 @@ CREADY ready   0 50f
 .control
 set num_threads=1
 save v(ready) v(bias_en)
-tran 1n 5u
+tran 1n 6u
 
 * Wake-up time
 * READY must rise once, after PD falls, and BIAS_EN must be low before then.

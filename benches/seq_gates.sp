@@ -33,7 +33,7 @@ CQ charge 0 1p
 .control
 set num_threads=1
 save v(ready) v(bias_en) v(charge) i(VIDD)
-tran 5n 5.7u
+tran 5n 6.5u
 
 * Wake-up time
 meas tran bias_early max v(bias_en) from=0.1u to=1u
@@ -50,8 +50,8 @@ end
 * transient, ten in READY.
 meas tran q_off_start find v(charge) at=0.3u
 meas tran q_off_end   find v(charge) at=0.9u
-meas tran q_on_start  find v(charge) at=4.7u
-meas tran q_on_end    find v(charge) at=5.7u
+meas tran q_on_start  find v(charge) at=5.5u
+meas tran q_on_end    find v(charge) at=6.5u
 let idd_off_ua = (q_off_end - q_off_start) * 1e-12 / 0.6e-6 * 1e6
 let idd_on_ua  = (q_on_end - q_on_start) * 1e-12 / 1e-6 * 1e6
 echo "idd_off_ua = $&idd_off_ua"

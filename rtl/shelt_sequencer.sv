@@ -22,7 +22,7 @@ module shelt_sequencer (
   localparam logic [2:0] READY     = 3'b110;
 
   // Cycles per state
-  localparam int BIAS_CYCLES      = 16;
+  localparam int BIAS_CYCLES      = 24;
   localparam int PRECHARGE_CYCLES = 8;
   localparam int SETTLE_CYCLES    = 10;
 
@@ -32,7 +32,7 @@ module shelt_sequencer (
   logic       clock_enable;
   logic       gated_clk;
   logic [2:0] state, next_state;
-  logic [3:0] count, next_count;
+  logic [4:0] count, next_count;
 
   // One reset inverter
   assign pd_n = ~pd;
@@ -65,7 +65,7 @@ module shelt_sequencer (
   always_ff @(posedge gated_clk or negedge pd_n)
     if (!pd_n) begin
       state <= OFF;
-      count <= 4'd0;
+      count <= 5'd0;
     end else begin
       state <= next_state;
       count <= next_count;
@@ -73,32 +73,32 @@ module shelt_sequencer (
 
   always_comb begin
     next_state = state;
-    next_count = count + 4'd1;
+    next_count = count + 5'd1;
     case (state)
       OFF: begin
-        next_count = 4'd0;
+        next_count = 5'd0;
         if (released) next_state = BIAS;
       end
       BIAS:
-        if (count == 4'(BIAS_CYCLES - 1)) begin
+        if (count == 5'(BIAS_CYCLES - 1)) begin
           next_state = PRECHARGE;
-          next_count = 4'd0;
+          next_count = 5'd0;
         end
       PRECHARGE:
-        if (count == 4'(PRECHARGE_CYCLES - 1)) begin
+        if (count == 5'(PRECHARGE_CYCLES - 1)) begin
           next_state = SETTLE;
-          next_count = 4'd0;
+          next_count = 5'd0;
         end
       SETTLE:
-        if (count == 4'(SETTLE_CYCLES - 1)) begin
+        if (count == 5'(SETTLE_CYCLES - 1)) begin
           next_state = READY;
-          next_count = 4'd0;
+          next_count = 5'd0;
         end
       READY:
-        next_count = 4'd0;
+        next_count = 5'd0;
       default: begin
         next_state = OFF;
-        next_count = 4'd0;
+        next_count = 5'd0;
       end
     endcase
   end

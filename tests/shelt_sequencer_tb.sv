@@ -7,11 +7,11 @@ module shelt_sequencer_tb;
 
   // Sequence
   localparam int SYNC_CYCLES      = 2;
-  localparam int BIAS_CYCLES      = 16;
+  localparam int BIAS_CYCLES      = 24;
   localparam int PRECHARGE_CYCLES = 8;
   localparam int SETTLE_CYCLES    = 10;
   localparam int PERIOD_NS        = 100;
-  localparam int READY_NS         = 3600;
+  localparam int READY_NS         = 4400;
 
   // Run length
   localparam int SEED           = 1;
@@ -167,7 +167,7 @@ module shelt_sequencer_tb;
   task automatic reset_test();
     logic [3:0] outputs;
     dut.state      = 3'bxxx;
-    dut.count      = 4'bxxxx;
+    dut.count      = 5'bxxxxx;
     dut.sync_first = 1'bx;
     dut.released   = 1'bx;
     repeat (2) @(posedge clk);

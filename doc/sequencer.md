@@ -25,13 +25,13 @@ The states, their codes and their outputs are given in the table below. The code
 |-----------|------|--------|---------|-----|-------|------|
 | OFF       | 000  |        | 0       | 0   | 0     | 1    |
 | SYNC      | 000  | 2      | 0       | 0   | 0     | 1    |
-| BIAS      | 001  | 16     | 1       | 0   | 0     | 1    |
+| BIAS      | 001  | 24     | 1       | 0   | 0     | 1    |
 | PRECHARGE | 011  | 8      | 1       | 1   | 0     | 0    |
 | SETTLE    | 010  | 10     | 1       | 0   | 0     | 0    |
 | READY     | 110  |        | 1       | 0   | 1     | 0    |
 | unused    | 100, 101, 111 | 1 | 0     | 0   | 0     | 1    |
 
-READY rises on the 37th rising clock edge after PD falls, 3.6 us to 3.7 us after the fall.
+READY rises on the 45th rising clock edge after PD falls, 4.4 us to 4.5 us after the fall. The bias phase is 24 cycles long, because at the slow corner the bias block takes about 1.3 us to start and the core's bias lines about 0.8 us more to reach their levels.
 
 ## 3 Views
 
@@ -57,7 +57,7 @@ The gate-level view is synthesised by Yosys onto the kit cells at the typical Li
 
 ## 4 Verification
 
-The Icarus testbench compares the outputs at every falling clock edge with a reference that counts the clock edges seen with PD low. It runs 600 PD pulses of random length from a fixed seed, including pulses and releases shorter than the synchroniser, PD asserted in every state and runs into READY. It also checks that the outputs are low 1 ns after PD rises, that READY rises 3.6 us to 3.7 us after PD falls, and that the gated clock does not run while PD is high. The reset test starts with every register unknown and PD high, and counts unknown outputs after two cycles. Each unused code is then deposited on the state register. A bench that misses part of its plan stops with an error and prints no figure.
+The Icarus testbench compares the outputs at every falling clock edge with a reference that counts the clock edges seen with PD low. It runs 600 PD pulses of random length from a fixed seed, including pulses and releases shorter than the synchroniser, PD asserted in every state and runs into READY. It also checks that the outputs are low 1 ns after PD rises, that READY rises 4.4 us to 4.5 us after PD falls, and that the gated clock does not run while PD is high. The reset test starts with every register unknown and PD high, and counts unknown outputs after two cycles. Each unused code is then deposited on the state register. A bench that misses part of its plan stops with an error and prints no figure.
 
 `make sequencer` also runs the bench against a reference whose BIAS phase is one cycle short, and fails unless the checker reports failures.
 
@@ -69,8 +69,8 @@ The results below come from the schematic. The gate-level view is simulated as t
 |-------------------------------|------------|---------|---------|
 | failures                      | RTL        | 0       |         |
 | unknown_outputs               | RTL        | 0       |         |
-| ready_us, PD falling to READY | d_cosim    | 3.63    | 3.63    |
-| ready_us, PD falling to READY | gate level | 3.63    | 3.63    |
+| ready_us, PD falling to READY | d_cosim    | 4.43    | 4.43    |
+| ready_us, PD falling to READY | gate level | 4.43    | 4.43    |
 | idd_off_ua, PD high           | gate level | 0.54    | 1.46    |
 | idd_on_ua, READY              | gate level | 2.22    | 3.63    |
 
