@@ -1,8 +1,9 @@
-* wakeup.sp  wake-up at a chosen input current, for the recorded make target
-.include ../cells/shelt.spice
-.include ../cells/shelt_sequencer_cosim.spice
+* ---------------------------------------------------------------------------
+* wakeup_body.spice  wake-up of the whole front end at the current iwake
+* ---------------------------------------------------------------------------
+.include ../../cells/shelt.spice
+.include ../../cells/shelt_sequencer_cosim.spice
 .option method=gear reltol=1e-4
-.param iwake=10u
 
 * power-up with PD high, PD falls at 3 us, no tone
 Vdd   vdd  0    pwl(0 0 1u {vdd})
