@@ -3,7 +3,7 @@
 .option method=gear reltol=1e-4
 
 Vdd   vdd 0 {vdd}
-IIB   vdd ib 7.5u
+IIB   vdd ib 3u
 IIN   x   0  1u
 XCORE vdd 0 x x x out ib vdd vdd 0 vdd v1 v2 b2 b2 b3 b3 shelt_core
 

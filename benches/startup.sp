@@ -17,7 +17,7 @@ xbias   vdd 0 en ib_core ib_pre ib_conv vset loop loop shelt_bias
 
 vcore   ib_core  core     0
 ccore   core     0        50f
-xcore   core     core     0 0 sg13_lv_nmos w=10u ng=5 l=2u ad=3.4p as=3.4p pd=21u ps=21u
+xcore   core     core     0 0 sg13_lv_nmos w=4u ng=2 l=2u ad=1.4p as=1.4p pd=9u ps=9u
 cpre    ib_pre   0        50f
 xpre    ib_pre   ib_pre   0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 cconv   ib_conv  0        50f

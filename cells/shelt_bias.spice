@@ -83,8 +83,8 @@ XMCU   VCO    SUN    VDD    VDD   sg13_lv_pmos w=1u   l=0.13u ng=1  ad=0.34p as=
 * ---------------------------------------------------------------------------
 * Current outputs
 * ---------------------------------------------------------------------------
-XMO1   O1     G      VDD    VDD   sg13_lv_pmos w=500u l=1.25u ng=100 ad=100p as=100p pd=550u  ps=550u  $ five units for the core
-XMOC1  IB_CORE VCO   O1     O1    sg13_lv_pmos w=200u l=0.5u  ng=40 ad=40p   as=40p   pd=220u  ps=220u  $ five cascode units, W/L 80 each
+XMO1   O1     G      VDD    VDD   sg13_lv_pmos w=200u l=1.25u ng=40 ad=40p   as=40p   pd=220u  ps=220u  $ two units for the core
+XMOC1  IB_CORE VCO   O1     O1    sg13_lv_pmos w=80u  l=0.5u  ng=16 ad=16p   as=16p   pd=88u   ps=88u   $ two cascode units, W/L 80 each
 XMO2   O2     G      VDD    VDD   sg13_lv_pmos w=100u l=1.25u ng=20 ad=20p   as=20p   pd=110u  ps=110u
 XMOC2  IB_PRE VCO    O2     O2    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=8p    pd=44u   ps=44u
 XMO3   O3     G      VDD    VDD   sg13_lv_pmos w=100u l=1.25u ng=20 ad=20p   as=20p   pd=110u  ps=110u

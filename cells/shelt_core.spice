@@ -16,11 +16,11 @@
 * Bias lines
 * ---------------------------------------------------------------------------
 * The lines carry 3 to 22 pF of gates and start from the rails, so each is
-* made from several units of IU: 5 for NB, 8 for PB, 2 for NS and NC. At
+* made from several units of IU: 2 for NB, 8 for PB, 2 for NS and NC. At
 * IU alone they slewed for several microseconds, past the bias phase.
 *
 * NB and PB reach their gates through an rppd resistor into the line's own
-* capacitance, a low-pass near 60 kHz: the bias block's noise on IU moves
+* capacitance, a low-pass near 60 to 80 kHz: the bias block's noise on IU moves
 * the level shifts at once and the states only through C1 and C2, so it
 * reaches the output above the cutoff, while IU noise far below the cutoff
 * cancels in the loop and the resistor's own noise stays there. A switch
@@ -31,15 +31,15 @@
 XIPP  PARK  PARK_N VDD VDD sg13_lv_pmos w=1u   l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XIPN  PARK  PARK_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.7u ps=1.7u
 
-* NB: five units of IU into a five-unit diode, under a second diode whose
+* NB: two units of IU into a two-unit diode, under a second diode whose
 * gate IB cascodes the PB copy, so that copy sees the diode's own drain
 * voltage
-XMNC  IB  IB  NBD VSS sg13_lv_nmos w=5u ng=5 l=4u ad=1.7p as=1.7p pd=12u ps=12u
-XMNB  NBD NBD VSS VSS sg13_lv_nmos w=10u ng=5 l=8u ad=3.4p as=3.4p pd=21u ps=21u
-XRNB  NBD NB  VSS rppd w=0.5u l=96u b=3
+XMNC  IB  IB  NBD VSS sg13_lv_nmos w=2u ng=2 l=4u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMNB  NBD NBD VSS VSS sg13_lv_nmos w=4u ng=2 l=8u ad=1.4p as=1.4p pd=9u ps=9u
+XRNB  NBD NB  VSS rppd w=0.5u l=96u b=7
 XSNB  NB  PARK NBD VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XSNP  NB  PRE  NBD VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-XCFN  NB  VSS cap_cmim w=60u l=60u
+XCFN  NB  VSS cap_cmim w=40u l=40u
 XCND  NBD VSS cparasitic c=10f
 XCNB  NB  VSS cparasitic c=20f
 

@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
 # bias_dc_post.tcl  DC figures of the bias block
 # ---------------------------------------------------------------------------
-# Usage: tclsh scripts/bias_dc_post.tcl DIR
+# Usage: tclsh scripts/bias_dc_post.tcl DIR ?UNITS?
 # Reads the four tables that benches/bias_dc.sp writes with wr_vecnames in
 # DIR: dc_op.txt (i(vcore), v(vset)), dc_pin.txt (v-sweep, i(vpre),
 # i(vcore)), dc_supply.txt (v-sweep, i(vcore)) and dc_temperature.txt
 # (temp-sweep, v(vset)). Prints iu_ua, vset_v, iu_supply_pct, out_err_pct,
 # vset_slope_40c_mv_k, vset_0c_v and vset_85c_v; exits 1 on any bad input.
+# IB_CORE carries UNITS units of IU (default 1); iu_ua and the output ratio
+# are taken per unit.
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here wrdata.tcl]
@@ -55,17 +57,23 @@ proc bias_dc_post::slope_at {scale values point} {
     error "$point lies outside the sweep"
 }
 
-proc bias_dc_post::figures {op_path pin_path supply_path temperature_path} {
+proc bias_dc_post::figures {op_path pin_path supply_path temperature_path {units 1}} {
+    if {![string is integer -strict $units] || $units < 1} {
+        error "bad unit count $units"
+    }
     set operating [wrdata::named $op_path 1]
-    set iu   [lindex [wrdata::column $operating i(vcore)] 0]
+    set iu   [expr {[lindex [wrdata::column $operating i(vcore)] 0] / $units}]
     set vset [lindex [wrdata::column $operating v(vset)] 0]
     if {$iu < 0.1e-6} {
         error "IB_CORE is $iu A at the operating point, the zero-current state"
     }
 
     set pin [wrdata::named $pin_path]
-    set output_error [bias_dc_post::worst_ratio_error \
-        [wrdata::column $pin i(vpre)] [wrdata::column $pin i(vcore)]]
+    set per_unit {}
+    foreach value [wrdata::column $pin i(vcore)] {
+        lappend per_unit [expr {$value / $units}]
+    }
+    set output_error [bias_dc_post::worst_ratio_error [wrdata::column $pin i(vpre)] $per_unit]
 
     set supply [wrdata::named $supply_path]
     set supply_span [bias_dc_post::span_percent [wrdata::column $supply i(vcore)] $iu]
@@ -89,13 +97,14 @@ proc bias_dc_post::figures {op_path pin_path supply_path temperature_path} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "bias_dc_post.tcl"} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: bias_dc_post.tcl DIR"
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: bias_dc_post.tcl DIR ?UNITS?"
         exit 1
     }
     set folder [lindex $argv 0]
+    set units [expr {[llength $argv] == 2 ? [lindex $argv 1] : 1}]
     figures::post bias_dc {
         bias_dc_post::figures [file join $folder dc_op.txt] [file join $folder dc_pin.txt] \
-            [file join $folder dc_supply.txt] [file join $folder dc_temperature.txt]
+            [file join $folder dc_supply.txt] [file join $folder dc_temperature.txt] $units
     }
 }

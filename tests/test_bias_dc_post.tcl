@@ -60,6 +60,13 @@ check "set voltage at 0 C"   [expr {[format %.4f $figure(vset_0c_v)] == 0.38}]
 check "set voltage at 85 C"  [expr {[format %.4f $figure(vset_85c_v)] == 0.4225}]
 check "operating current"    [expr {[format %.4f $figure(iu_ua)] == 1.5}]
 
+# five units of IU on IB_CORE: the per-unit figures must match the unit case
+array set five [bias_dc_post::figures {*}[dc_case five {{0.3 1.503e-6 7.5e-6} {0.6 1.497e-6 7.5e-6}} {0 20 40 60 80 85}] 5]
+check "five units, output error" [expr {[format %.3f $five(out_err_pct)] == 0.2}]
+check "five units, unit current" [expr {[format %.4f $five(iu_ua)] == 0.3}]
+fails "zero units"           {bias_dc_post::figures {*}[dc_case zerounits {{0.3 1.5e-6 1.5e-6}} {0 40 85}] 0} "bad unit count 0"
+fails "garbled units"        {bias_dc_post::figures {*}[dc_case badunits {{0.3 1.5e-6 1.5e-6}} {0 40 85}] five} "bad unit count five"
+
 fails "short temperature sweep" {bias_dc_post::figures {*}[dc_case short {{0.3 1.5e-6 1.5e-6} {0.6 1.5e-6 1.5e-6}} {0 20 40 60}]} \
     "temperature sweep must run from 0 to 85 C"
 set paths [dc_case nopre {{0.3 1.5e-6 1.5e-6} {0.6 1.5e-6 1.5e-6}} {0 40 85}]
