@@ -3,7 +3,6 @@
 # ---------------------------------------------------------------------------
 # Usage:
 #   tclsh scripts/crossed.tcl pairs CONFIG               bench and corner of each run
-#   tclsh scripts/crossed.tcl core_dc DIR                post step of the core_dc bench
 #   tclsh scripts/crossed.tcl report CONFIG RUNS OUT     the record of make crossed
 
 namespace eval crossed {}
@@ -13,8 +12,14 @@ namespace eval crossed {}
 # ---------------------------------------------------------------------------
 # Each figure is followed by its targets: {min|max BOUND SOURCE} or
 # {window LOW HIGH SOURCE}. A figure with no target is printed only.
+# A figure that its bench prints more than once is judged on every value:
+# a max on the highest, a min on the lowest, a window on the end nearer to
+# its edge or beyond it.
 # X in conveyor_dc sits on a PMOS diode that stands in for the compressor,
-# so the level plan's X is judged on core_dc alone.
+# so the level plan's X is judged on core_dc alone, and the core's gain on
+# its ideal input sink is held to the whole transfer budget as a block
+# target. The four gains name the points of core_dc, so a point that is not
+# measured leaves its gain unprinted and fails the run.
 set crossed::shown {
     te {
         veb_200n_v       {}
@@ -28,11 +33,15 @@ set crossed::shown {
         ec_int_pct       {{max 1 "block: element E and C currents"}}
     }
     core_dc {
-        gain_err_pct     {{max 15 "limit dc_transfer, core alone"}}
-        x_min_v          {{min 0.55 "block: level plan, X"}}
+        gain_200n        {}
+        gain_1u          {}
+        gain_10u         {}
+        gain_50u         {}
+        gain_err_pct     {{max 15 "block: core alone, the DC transfer budget"}}
+        x_v              {{min 0.55 "block: level plan, X"}}
         state_headroom_v {{min 0.15 "block: level plan, V1 and V2"}}
-        out_max_v        {{max 0.5 "block: level plan, OUT"}}
-        idd_max_ua       {}
+        out_v            {{max 0.5 "block: level plan, OUT"}}
+        idd_ua           {}
     }
     bias_dc {
         iu_ua            {}
@@ -62,9 +71,21 @@ set crossed::shown {
     }
     seq_gates {
         ready_us         {{max 5 "limit wakeup_ready"}
-                          {window 3.6 3.7 "block: 36 cycles and the synchroniser"}}
+                          {window 4.4 4.5 "block: READY on the 45th clock edge after PD falls"}}
         idd_off_ua       {{max 0.5 "block: power-down share of the sequencer"}}
         idd_on_ua        {}
+    }
+}
+
+# Words printed beside a figure that has no target. The bias benches take
+# their iu figures from IB_CORE, which the bias block builds from five units.
+set crossed::notes {
+    bias_dc {
+        iu_ua            "IB_CORE, five units of IU"
+    }
+    startup {
+        iu_ua            "IB_CORE, five units of IU"
+        iu_peak_ua       "IB_CORE, five units of IU"
     }
 }
 
@@ -138,13 +159,8 @@ proc crossed::passives {corner} {
 }
 
 # ---------------------------------------------------------------------------
-# Core DC post step
+# Reading one run
 # ---------------------------------------------------------------------------
-# The core_dc deck prints one line for each input current,
-#   iin=2E-07 gain=2.3575 x=1.05824 v1=1.10642 v2=1.10194 b2=... b3=... idd=
-# followed by "-i(vdd) = N". The six currents of the deck must all be there.
-set crossed::core_currents {200e-9 1e-6 3e-6 10e-6 30e-6 50e-6}
-
 proc crossed::number {text what} {
     if {![string is double -strict $text] || [string match -nocase *nan* $text]
         || [string match -nocase *inf* $text]} {
@@ -153,82 +169,31 @@ proc crossed::number {text what} {
     return $text
 }
 
-proc crossed::core_points {text} {
-    set points {}
-    set lines [split $text "\n"]
-    for {set k 0} {$k < [llength $lines]} {incr k} {
-        set line [string trim [lindex $lines $k]]
-        if {![string match "iin=*" $line]} {
-            continue
-        }
-        set point {}
-        foreach field [regexp -all -inline {\S+} $line] {
-            if {![regexp {^([a-z0-9]+)=(.*)$} $field -> key value]} {
-                error "point line not read: $line"
-            }
-            if {$key ne "idd"} {
-                dict set point $key [crossed::number $value "$key in '$line'"]
-            }
-        }
-        foreach key {iin gain x v1 v2} {
-            if {![dict exists $point $key]} {
-                error "point line has no $key: $line"
-            }
-        }
-        set next [string trim [lindex $lines [expr {$k + 1}]]]
-        if {![regexp {^-i\(vdd\)\s*=\s*(\S+)$} $next -> supply]} {
-            error "no supply current after: $line"
-        }
-        dict set point idd [crossed::number $supply "supply current after '$line'"]
-        lappend points $point
+# A printed value: a number, or LOW..HIGH where the bench printed the name
+# more than once. Returns {LOW HIGH}.
+proc crossed::value_range {text what} {
+    set ends [split [string map {.. \x01} $text] \x01]
+    if {[llength $ends] == 1} {
+        set value [crossed::number $text $what]
+        return [list $value $value]
     }
-
-    set expected $crossed::core_currents
-    if {[llength $points] != [llength $expected]} {
-        error "[llength $points] points read, expected [llength $expected]"
+    if {[llength $ends] != 2} {
+        error "$what is '$text', not a number or a range"
     }
-    foreach point $points current $expected {
-        if {abs([dict get $point iin] / $current - 1) > 1e-6} {
-            error "point at [dict get $point iin] A, expected $current A"
-        }
+    lassign $ends low high
+    crossed::number $low $what
+    crossed::number $high $what
+    if {$low > $high} {
+        error "$what is '$text', a range that falls"
     }
-    return $points
+    return [list $low $high]
 }
 
-# Worst gain error against IOUT = 2 x IIN, lowest X, lowest headroom of the
-# integrator states below VDD, highest OUT across the 5 kohm load and the
-# highest supply current.
-proc crossed::core_figures {points vdd} {
-    crossed::number $vdd "VDD"
-    set gain_error 0.0
-    set x_min Inf
-    set state_max -Inf
-    set out_max -Inf
-    set idd_max -Inf
-    foreach point $points {
-        set gain [dict get $point gain]
-        set iin  [dict get $point iin]
-        set gain_error [expr {max($gain_error, 100.0 * abs($gain / 2.0 - 1.0))}]
-        set x_min      [expr {min($x_min, [dict get $point x])}]
-        set state_max  [expr {max($state_max, [dict get $point v1], [dict get $point v2])}]
-        set out_max    [expr {max($out_max, $gain * $iin * 5000.0)}]
-        set idd_max    [expr {max($idd_max, [dict get $point idd])}]
-    }
-    return [list \
-        gain_err_pct     $gain_error \
-        x_min_v          $x_min \
-        state_headroom_v [expr {$vdd - $state_max}] \
-        out_max_v        $out_max \
-        idd_max_ua       [expr {$idd_max * 1e6}]]
-}
-
-# ---------------------------------------------------------------------------
-# Reading one run
-# ---------------------------------------------------------------------------
 # signoff sim prints "BENCH CORNER: name=value, name=value" and a closing
-# "Not a sign-off." line. Figures that are not shown may be ranges (a name
-# printed more than once). Any other line, a missing figure or a shown value
-# that is not a number makes the run fail.
+# "Not a sign-off." line, a value being LOW..HIGH for a name printed more
+# than once. Any other line, a missing figure or a shown value that is not
+# a number or a range of numbers makes the run fail. Returns a dict of
+# {LOW HIGH} by name, for the wanted names only.
 proc crossed::run_figures {text bench corner wanted} {
     set figures {}
     set found 0
@@ -247,7 +212,10 @@ proc crossed::run_figures {text bench corner wanted} {
                 error "figure not read: '$pair'"
             }
             if {$name in $wanted} {
-                dict set figures $name [crossed::number $value $name]
+                if {[dict exists $figures $name]} {
+                    error "$name printed twice in the summary"
+                }
+                dict set figures $name [crossed::value_range $value $name]
             }
         }
     }
@@ -296,6 +264,31 @@ proc crossed::target_text {target} {
     }
 }
 
+# The value of a range that a target judges: the highest for a max, the
+# lowest for a min, and for a window the end with the smaller margin.
+proc crossed::worst {range target} {
+    lassign $range low high
+    switch -- [lindex $target 0] {
+        max     { return $high }
+        min     { return $low }
+        window  {
+            set below [expr {$low - [lindex $target 1]}]
+            set above [expr {[lindex $target 2] - $high}]
+            return [expr {$below <= $above ? $low : $high}]
+        }
+        default { error "unknown target kind [lindex $target 0]" }
+    }
+}
+
+# A value or range as the record prints it.
+proc crossed::range_text {range} {
+    lassign $range low high
+    if {$low == $high} {
+        return [format %.4g $low]
+    }
+    return "[format %.4g $low]..[format %.4g $high]"
+}
+
 # ---------------------------------------------------------------------------
 # Record
 # ---------------------------------------------------------------------------
@@ -331,6 +324,30 @@ proc crossed::load_run {runs bench corner wanted} {
     return [dict merge $run [dict create state ok figures $figures]]
 }
 
+# Rows of cells as columns: the first two left at 20 and 16 characters, the
+# corners as wide as their widest cell, the source last.
+proc crossed::table {rows corners} {
+    set width 16
+    foreach row $rows {
+        foreach cell [lrange $row 2 [expr {1 + $corners}]] {
+            set width [expr {max($width, [string length $cell])}]
+        }
+    }
+    set lines {}
+    foreach row $rows {
+        set line [format "%-20s %-16s" [lindex $row 0] [lindex $row 1]]
+        foreach cell [lrange $row 2 [expr {1 + $corners}]] {
+            append line [format " %-*s" $width $cell]
+        }
+        set source [lindex $row end]
+        if {[llength $row] > $corners + 2 && $source ne ""} {
+            append line "  $source"
+        }
+        lappend lines [string trimright $line]
+    }
+    return $lines
+}
+
 proc crossed::report {config runs} {
     lassign [crossed::read_config $config] corners benches
     set names {}
@@ -339,12 +356,15 @@ proc crossed::report {config runs} {
     }
 
     set out {}
-    lappend out "# runs/crossed.txt: generated by make crossed; every figure is from the schematic (signoff sim, ngspice, IHP SG13G2 models)"
+    lappend out "# runs/crossed.txt: generated by make crossed (scripts/crossed.tcl); every figure is from the schematic (signoff sim, ngspice, IHP SG13G2 models)"
     set commit [string trim [crossed::read_text [file join $runs commit]]]
     if {$commit eq ""} {
         error "commit is empty"
     }
     lappend out "Design at commit $commit."
+    lappend out "A figure that a bench prints more than once is shown as its range, or,"
+    lappend out "where it has a target, as its worst value: the highest against a max,"
+    lappend out "the lowest against a min, the end nearer the edge of a window."
     lappend out ""
     lappend out "Corners of $config:"
     lappend out [format "  %-16s %-7s %-6s %-6s %s" corner process vdd temp passives]
@@ -381,44 +401,47 @@ proc crossed::report {config runs} {
         set cpu_total [expr {$cpu_total + $cpu_bench}]
 
         lappend out ""
-        lappend out "== $bench ([format %.0f $cpu_bench] CPU s for six runs)"
-        set header [format "%-20s %-16s" figure target]
-        foreach corner $names {
-            append header [format " %-16s" $corner]
-        }
-        lappend out [string trimright $header]
-
+        lappend out "== $bench ([format %.0f $cpu_bench] CPU s for [llength $names] runs)"
+        set rows [list [concat figure target $names [list ""]]]
         foreach {name targets} $listing {
             if {[llength $targets] == 0} {
                 set targets {{}}
             }
             foreach target $targets {
                 set text [expr {$target eq "" ? "" : [crossed::target_text $target]}]
-                set row [format "%-20s %-16s" $name $text]
+                set row [list $name $text]
                 foreach corner $names {
                     set run [dict get $loaded $corner]
                     if {[dict get $run state] ne "ok"} {
-                        append row [format " %-16s" failed]
+                        lappend row failed
                         continue
                     }
-                    set value [dict get $run figures $name]
-                    set cell [format %.4g $value]
-                    if {$target ne ""} {
-                        if {[crossed::meets $value $target]} {
-                            append cell " met"
-                        } else {
-                            append cell " missed"
-                            lappend missed "$bench $name at $corner: [format %.4g $value] against $text ([lindex $target end])"
-                        }
+                    set range [dict get $run figures $name]
+                    if {$target eq ""} {
+                        lappend row [crossed::range_text $range]
+                        continue
                     }
-                    append row [format " %-16s" $cell]
+                    set value [crossed::worst $range $target]
+                    set cell [format %.4g $value]
+                    if {[crossed::meets $value $target]} {
+                        append cell " met"
+                    } else {
+                        append cell " missed"
+                        lappend missed "$bench $name at $corner: [format %.4g $value] against $text ([lindex $target end])"
+                    }
+                    lappend row $cell
                 }
                 if {$target ne ""} {
-                    append row "  [lindex $target end]"
+                    lappend row [lindex $target end]
+                } elseif {[dict exists $crossed::notes $bench $name]} {
+                    lappend row [dict get $crossed::notes $bench $name]
+                } else {
+                    lappend row ""
                 }
-                lappend out [string trimright $row]
+                lappend rows $row
             }
         }
+        lappend out {*}[crossed::table $rows [llength $names]]
     }
 
     lappend out ""
@@ -461,20 +484,6 @@ if {[info exists argv0] && [file tail $argv0] eq "crossed.tcl"} {
                 }
                 set failures 0
             }
-            core_dc {
-                if {[llength $argv] != 2} {
-                    error "usage: crossed.tcl core_dc DIR"
-                }
-                if {![info exists ::env(SIGNOFF_VDD)]} {
-                    error "SIGNOFF_VDD is not set"
-                }
-                set text [crossed::read_text [file join [lindex $argv 1] run.log]]
-                set figures [crossed::core_figures [crossed::core_points $text] $::env(SIGNOFF_VDD)]
-                foreach {name value} $figures {
-                    puts [format "%s = %.5g" $name $value]
-                }
-                set failures 0
-            }
             report {
                 if {[llength $argv] != 4} {
                     error "usage: crossed.tcl report CONFIG RUNS OUT"
@@ -485,7 +494,7 @@ if {[info exists argv0] && [file tail $argv0] eq "crossed.tcl"} {
                 close $channel
             }
             default {
-                error "usage: crossed.tcl pairs|core_dc|report ..."
+                error "usage: crossed.tcl pairs|report ..."
             }
         }
     } message]} {

@@ -27,3 +27,7 @@ deck = "benches/conveyor_dc.sp"
 [[bench]]
 name = "seq_gates"
 deck = "benches/seq_gates.sp"
+
+[[bench]]
+name = "core_dc"
+deck = "benches/core_dc.sp"
