@@ -45,9 +45,10 @@ CROSSED_CONFIG := benches/crossed/crossed.toml
 CROSSED_RUNS   := build/crossed
 
 crossed: build
-	rm -rf $(CROSSED_RUNS) runs/crossed.txt
+	rm -rf $(CROSSED_RUNS)
 	mkdir -p $(CROSSED_RUNS) runs
 	git describe --always --dirty > $(CROSSED_RUNS)/commit
+	rm -f runs/crossed.txt
 	date +%s > $(CROSSED_RUNS)/start
 	tclsh scripts/crossed.tcl pairs $(CROSSED_CONFIG) | xargs -P 2 -n 2 sh -c ' \
 	    stem=$(CROSSED_RUNS)/$$0.$$1; \
