@@ -223,3 +223,59 @@ proc mos {gen name x0 ytop w l nf d g s b {bulk merge}} {
 }
 
 
+
+# Forget the buses of the last group, so that the next group draws its own.
+proc bus_reset {} {
+    global te_bus te_via
+    set te_bus [dict create]
+    set te_via [dict create]
+}
+
+# A cap_cmim of w x w centred on (xc, yc), right of its two buses: the top
+# plate (TopMetal1) through TopVia1, Metal5, Via4 and Metal4 to the bus of
+# top, the bottom plate (Metal5) through a tab, Via4 and Metal4 to the bus
+# of bot. Both buses lie left of the capacitor.
+proc mim {name xc yc w top bot} {
+    global te_bus te_via
+    set h [expr {$w / 2.0}]
+    device cap_cmim $name $xc $yc w $w l $w
+    set tx [dict get $te_bus $top]
+    set bx [dict get $te_bus $bot]
+    set xe [expr {$xc - $h - 0.3}]
+    set yb [expr {$yc - $h}]
+    rect m5   [expr {$xe - 2.0}] [expr {$yb - 0.2}] $xe [expr {$yb + 1.0}]
+    rect via4 [expr {$xe - 1.8}] $yb [expr {$xe - 1.2}] [expr {$yb + 0.6}]
+    rect m4   $bx [expr {$yb - 0.1}] [expr {$xe - 1.1}] [expr {$yb + 0.7}]
+    rect via3 [expr {$bx + 0.1}] $yb [expr {$bx + 0.5}] [expr {$yb + 0.4}]
+    dict lappend te_via $bot $yb [expr {$yb + 0.4}]
+    set yt [expr {$yc + 2.0}]
+    rect m6   [expr {$tx - 0.6}] $yt [expr {$xc - $h + 1.0}] [expr {$yt + 2.6}]
+    rect m5   [expr {$tx - 0.2}] [expr {$yt - 0.1}] [expr {$tx + 1.2}] [expr {$yt + 2.2}]
+    rect via5 $tx [expr {$yt + 0.8}] [expr {$tx + 1.0}] [expr {$yt + 1.8}]
+    rect via4 [expr {$tx + 0.1}] $yt [expr {$tx + 0.5}] [expr {$yt + 0.4}]
+    rect m4   $tx [expr {$yt - 0.6}] [expr {$tx + 0.6}] [expr {$yt + 0.5}]
+    rect via3 [expr {$tx + 0.1}] [expr {$yt - 0.5}] [expr {$tx + 0.5}] [expr {$yt - 0.1}]
+    dict lappend te_via $top [expr {$yt - 0.5}] [expr {$yt - 0.1}]
+}
+
+# Wells and rings of an NMOS row in an isolated p-well, tied to the row's own
+# bulk: box is the row's box from mos. An n-well ring from A+0.6 to A+2.1
+# with its n-tap ring at A+0.95 and a buried n-layer (dnwell) to A+1.6, the
+# ring on the bus of net iso through a Via1 on its right side, 5.0 above the
+# row's middle unless dy says otherwise. Returns the ring's outer box.
+proc isowell {box iso {dy 5.0}} {
+    lassign $box ax0 ay0 ax1 ay1
+    set grown {{d} {
+        upvar ax0 ax0 ay0 ay0 ax1 ax1 ay1 ay1
+        return [list [expr {$ax0 - $d}] [expr {$ay0 - $d}] [expr {$ax1 + $d}] [expr {$ay1 + $d}]]
+    }}
+    rect nwell {*}[apply $grown 2.1]
+    rect pwell {*}[apply $grown 0.6]
+    rect dnwell {*}[apply $grown 1.6]
+    tapring nsc {*}[apply $grown 1.25] 0.3
+    set xv [expr {$ax1 + 1.25}]
+    set yv [expr {($ay0 + $ay1) / 2.0 + $dy}]
+    rect via1 [expr {$xv - 0.05}] [expr {$yv - 0.2}] [expr {$xv + 0.35}] [expr {$yv + 0.2}]
+    to_bus $iso [expr {$xv - 0.05}] [expr {$yv - 0.2}] [expr {$yv + 0.2}]
+    return [apply $grown 2.1]
+}
