@@ -11,12 +11,12 @@ SEQ          := build/seq
 SEQ_RTL      := rtl/shelt_sequencer.sv
 SEQ_PORTS    := VDD VSS CLK PD BIAS_EN PRE PRE_N READY PARK_N
 
-.PHONY: build whole te wakeup crossed tests sequencer seq-vvp seq-gates seq-gates-test
+.PHONY: build layout whole te wakeup crossed tests sequencer seq-vvp seq-gates seq-gates-test
 
 # ---------------------------------------------------------------------------
 # Main job and build
 # ---------------------------------------------------------------------------
-build: seq-vvp seq-gates
+build: seq-vvp seq-gates layout
 
 whole: build
 	signoff sim signoff/shelt.toml whole --corner tt
@@ -60,6 +60,27 @@ crossed: build
 
 tests:
 	for test in tests/test_*.tcl; do tclsh $$test || exit 1; done
+
+# ---------------------------------------------------------------------------
+# Layout: the element and load cells, then the core that places them, in one Magic
+# session each and one after the other, since they share the generated device
+# cells in build/layout. Each script's messages go to build/layout/NAME.log;
+# its size line is shown, and its log's end when it fails.
+# ---------------------------------------------------------------------------
+LAYOUT       := build/layout
+MAGIC        := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := shelt_te shelt_te_int shelt_load shelt_core
+LAYOUT_SRC   := $(LAYOUT_CELLS:%=layout/%.tcl) layout/te_common.tcl layout/rppd_pcell.py
+
+layout: $(LAYOUT)/shelt_core.gds
+
+$(LAYOUT)/shelt_core.gds: $(LAYOUT_SRC)
+	mkdir -p $(LAYOUT)
+	for cell in $(LAYOUT_CELLS); do \
+	    PDK_ROOT=$(PDK_ROOT) $(MAGIC) layout/$$cell.tcl > $(LAYOUT)/$$cell.log 2>&1 \
+	        || { tail -20 $(LAYOUT)/$$cell.log >&2; rm -f $@; exit 1; }; \
+	    grep '^CELL' $(LAYOUT)/$$cell.log; \
+	done
 
 # ---------------------------------------------------------------------------
 # Sequencer

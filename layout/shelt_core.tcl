@@ -2,10 +2,10 @@
 # shelt_core.tcl  layout of the translinear core
 # ---------------------------------------------------------------------------
 # Draws shelt_core (cells/shelt_core.spice and the files that it includes)
-# from the kit's device generators and the element cells that
-# layout/shelt_te.tcl and layout/shelt_te_int.tcl write, and writes
+# from the kit's device generators and the cells that layout/shelt_te.tcl,
+# layout/shelt_te_int.tcl and layout/shelt_load.tcl write, and writes
 # build/layout/shelt_core.mag and .gds. Run from the project's root after
-# the element scripts (make layout):
+# those scripts (make layout):
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/shelt_core.tcl
 #
 # Plan (x to the right, y up, um): a trunk of Metal4 tracks, one a net,
@@ -30,7 +30,7 @@ te_run {
 
     # -----------------------------------------------------------------------
     # Device sizes (cells/shelt_core.spice, shelt_integrator.spice,
-    # shelt_expander.spice, shelt_compressor.spice, shelt_load.spice); w is
+    # shelt_expander.spice, shelt_compressor.spice); w is
     # per finger, the schematic's w is w x nf. Units of the matched arrays
     # are one finger each.
     # -----------------------------------------------------------------------
@@ -51,15 +51,12 @@ te_run {
         MEC   {sg13_lv_pmos   5       0.5    32}
         MNF   {sg13_lv_nmos   2       4      1 }
         MNS   {sg13_lv_nmos   2       8      1 }
-        MLS   {sg13_lv_nmos   5       0.13   4 }
         MC    {sg13_lv_pmos   8.13    8      1 }
         MRP   {sg13_lv_pmos   8       8      1 }
         MS    {sg13_lv_nmos   4       16     1 }
     }
     # capacitors: cap_cmim w = l; CU is a unit of C1 and C2, eight each
     set cap {CU 26.83  CC 28  CFN 40  CFP 40  CNS 20  CNC 10}
-    # load: rppd w, l, b (kit's KLayout PCell)
-    set rload {2u 38.5u 0}
 
     # -----------------------------------------------------------------------
     # Trunk: one Metal4 track a net, from the top. The compressor's and the
@@ -290,7 +287,6 @@ te_run {
         {MSC msb CS2 NC  MS2 VSS sep 8}
         {MNF mnf VDD B3  GC  VSS sep}
         {MNS mns GC  NB  VSS VSS}
-        {MLS mls R   EN  VSS VSS}
     }
     set wmax 0
     foreach r $nrows {
@@ -299,30 +295,22 @@ te_run {
         set wmax [expr {max($wmax, [rowwidth $l $n])}]
     }
     set bx [expr {$x0 + $wmax + 1.5}]
-    foreach net {IB NB PQ PB NC NS CS1 MS1 CS2 MS2 VDD B3 GC R OUT EN VSS} {
+    foreach net {IB NB PQ PB NC NS CS1 MS1 CS2 MS2 VDD B3 GC VSS} {
         bus_at $net $bx
         set bx [expr {$bx + 1.2}]
     }
     rows $x0 $nrows
-    # load rppd (OUT to R), standing under the rows; ends on Metal1 at its
-    # bottom (y -0.43..-0.13) and top (38.63..38.93) in its cell
-    lassign $rload rw rl rb
-    exec klayout -b -r [file join $te_root layout rppd_pcell.py] -rd w=$rw -rd l=$rl -rd b=$rb \
-        -rd cell=shelt_core_rl -rd gds=shelt_core_rl.gds >@ stdout 2>@ stderr
-    gds readonly true
-    gds read shelt_core_rl.gds
-    gds readonly false
-    load $te_top
-    set yr [expr {$gy - 40.0}]
-    cell shelt_core_rl rl [expr {$x0 + 0.5}] $yr
-    foreach {net y0 y1} [list R [expr {$yr - 0.45}] [expr {$yr - 0.11}] \
-                              OUT [expr {$yr + 38.61}] [expr {$yr + 38.95}]] {
-        set xm [expr {$x0 + 1.5}]
-        rect via1 [expr {$xm - 0.2}] $y0 [expr {$xm + 0.2}] $y1
-        to_bus $net [expr {$xm - 0.3}] $y0 $y1
-    }
-    group_to_trunk {PQ R}
+    group_to_trunk {PQ}
     set x0 [expr {$bx + 4.0}]
+
+    # the load (layout/shelt_load.tcl), its buses at x = 4.0 + 1.2 k for A R EN VSS
+    set lb [cell shelt_load rl 0 0]
+    lassign $lb rx0 ry0 rx1 ry1
+    set ox [expr {$x0 - $rx0}]
+    set oy [expr {$ybot - $ry1}]
+    place_at rl $ox $oy
+    cell_to_trunk [list [expr {$ox + 4.0}] OUT [expr {$ox + 6.4}] EN [expr {$ox + 7.6}] VSS] [expr {$oy + $ry0}]
+    set x0 [expr {$ox + $rx1 + 4.0}]
 
     # -----------------------------------------------------------------------
     # PMOS rows below the trunk: the VDD well, then one well each for the
