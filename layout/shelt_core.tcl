@@ -17,10 +17,11 @@
 #          pair about their emitter wires; C1 and C2
 #   below: expander elements 3 and 4 with the feedback element F between
 #          them, under C; the NMOS rows (bias lines, cascodes, expander
-#          gate, load and its rppd); the PMOS rows (PB diode, level-shift
+#          gate); the load cell; the PMOS rows (PB diode, level-shift
 #          followers and their sinks, parking and power-down switches);
 #          the matched arrays of the charge sources against XMRP and of
-#          the level-shift sinks against XMR; the small capacitors
+#          the level-shift sinks against XMR
+#   over the top row of log elements: the small capacitors
 # The wire loads of the schematic (cparasitic) are not drawn: the
 # extraction gives the wiring's capacitance.
 
@@ -385,28 +386,19 @@ te_run {
     set x0 [expr {$bx + 4.0}]
 
     # -----------------------------------------------------------------------
-    # Small capacitors below the trunk, two columns, each right of its buses
+    # Small capacitors above the top row of log elements; the two buses of
+    # each come down over an element's rows (local x 0.5 to 52.5), where the
+    # element has no Metal3
     # -----------------------------------------------------------------------
-    foreach column {{CFN NB VSS CFP PB VDD CNC NC VSS} {CC CS1 VSS CC CS2 VSS CNS NS VSS}} {
-        set nets {}
-        foreach {c top bot} $column {
-            foreach n [list $top $bot] { if {$n ni $nets} { lappend nets $n } }
-        }
-        set bx $x0
-        foreach net $nets {
-            bus_at $net $bx
-            set bx [expr {$bx + 1.2}]
-        }
-        set y [expr {$ybot - 4.0}]
-        set wmax 0
-        foreach {c top bot} $column {
-            set w [dict get $cap $c]
-            set wmax [expr {max($wmax, $w)}]
-            mim [string tolower $c$top] [expr {$bx + 4.0 + $w / 2.0}] [expr {$y - $w / 2.0}] $w $top $bot
-            set y [expr {$y - $w - 4.0}]
-        }
+    set ycap [expr {$ytop + $ly1 - $ly0 + 4.0}]
+    foreach {col b c top bot} {0 1.0 CFN NB VSS  0 50.5 CNC NC VSS  1 1.0 CFP PB VDD
+                               1 50.5 CNS NS VSS  2 1.0 CC CS1 VSS  2 38.0 CC CS2 VSS} {
+        set bx [expr {$col * $pitch - $lx0 + $b}]
+        bus_at $top $bx
+        bus_at $bot [expr {$bx + 1.2}]
+        set w [dict get $cap $c]
+        mim [string tolower $c$top] [expr {$bx + 5.8 + $w / 2.0}] [expr {$ycap + 1.0 + $w / 2.0}] $w $top $bot
         group_to_trunk
-        set x0 [expr {$bx + 4.0 + $wmax + 4.0}]
     }
     set xright $x0
 
