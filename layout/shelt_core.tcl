@@ -314,10 +314,10 @@ te_run {
     set x0 [expr {$ox + $rx1 + 4.0}]
 
     # -----------------------------------------------------------------------
-    # PMOS rows below the trunk: the VDD well, then one well each for the
-    # level-shift followers (bulk on OUTF) and the expander cascode (on D)
+    # PMOS rows below the trunk, in two groups: the VDD well; then one well
+    # each for the level-shift followers (bulk on OUTF) and the expander
+    # cascode (on D), each well 3.4 from the next
     # -----------------------------------------------------------------------
-    set gy $ybot
     set vrows {
         {MPB mpb PB  PB     VDD VDD merge 6}
         {MFB mfa B2F PB     VDD VDD merge 5}
@@ -330,26 +330,31 @@ te_run {
     }
     set wells [list [list MF ofa VSS CS1 B2F B2F merge] [list MF ofb VSS CS2 B3F B3F merge] \
                     [list MEC mec OUT GC D D merge 16]]
-    set wmax 0
-    foreach r [concat $vrows $wells] {
-        lassign [dict get $size [lindex $r 0]] gen w l nf
-        set n [expr {[llength $r] > 7 ? [lindex $r 7] : $nf}]
-        set wmax [expr {max($wmax, [rowwidth $l $n])}]
+    foreach {list nets} [list $vrows {PB VDD B2F B3F PARK_N CS1 CS2 X EN} \
+                              $wells {VSS CS1 B2F CS2 B3F OUT GC D}] {
+        set wmax 0
+        foreach r $list {
+            lassign [dict get $size [lindex $r 0]] gen w l nf
+            set n [expr {[llength $r] > 7 ? [lindex $r 7] : $nf}]
+            set wmax [expr {max($wmax, [rowwidth $l $n])}]
+        }
+        set bx [expr {$x0 + $wmax + 1.5}]
+        foreach net $nets {
+            bus_at $net $bx
+            set bx [expr {$bx + 1.2}]
+        }
+        set gy [expr {$ybot - 0.6}]
+        if {$list eq $vrows} {
+            well [rows $x0 $list]
+        } else {
+            foreach r $list {
+                well [rows $x0 [list $r]]
+                set gy [expr {$gy - 3.4}]
+            }
+        }
+        group_to_trunk
+        set x0 [expr {$bx + 4.0}]
     }
-    set bx [expr {$x0 + $wmax + 1.5}]
-    foreach net {PB VDD B2F B3F PARK_N CS1 CS2 X EN VSS GC OUT D} {
-        bus_at $net $bx
-        set bx [expr {$bx + 1.2}]
-    }
-    set gy [expr {$gy - 0.6}]
-    well [rows $x0 $vrows]
-    foreach r $wells {
-        set gy [expr {$gy - 3.4}]
-        well [rows $x0 [list $r]]
-        set gy [expr {$gy - 0.6}]
-    }
-    group_to_trunk
-    set x0 [expr {$bx + 4.0}]
 
     # -----------------------------------------------------------------------
     # Matched arrays below the trunk. Charge sources: XMC1 and XMC2 of
