@@ -62,8 +62,8 @@ tests:
 	for test in tests/test_*.tcl; do tclsh $$test || exit 1; done
 
 # ---------------------------------------------------------------------------
-# Layout: the element and load cells, then the core that places them, in one Magic
-# session each and one after the other, since they share the generated device
+# Layout: the element and load cells, then the core that places them, one Magic
+# run each and one after the other, since they share the generated device
 # cells in build/layout. Each script's messages go to build/layout/NAME.log;
 # its size line is shown, and its log's end when it fails.
 # ---------------------------------------------------------------------------

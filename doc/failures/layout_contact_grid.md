@@ -6,7 +6,7 @@ The first GDS of the core (layout/shelt_core.tcl) failed the kit's KLayout deck 
 
 ## Cause
 
-Reading a KLayout PCell's GDS into Magic (the rppd of the log element) refines Magic's internal grid fivefold ("units rescaled by factor of 5"). Magic places contact cuts on its internal grid, so a device cell written after that read has its cuts centred to the nanometre, and one written or re-read in a session on the coarse grid has them snapped to 10 nm. The log element's script read the rppd and the integrator element's did not, so the two element cells and the core were written on different grids.
+Reading a KLayout PCell's GDS into Magic (the rppd of the log element) refines Magic's internal grid fivefold ("units rescaled by factor of 5"). Magic places contact cuts on its internal grid, so a device cell written after that read has its cuts centred to the nanometre, and one written or re-read by a Magic run on the coarse grid has them snapped to 10 nm. The log element's script read the rppd and the integrator element's did not, so the two element cells and the core were written on different grids.
 
 ## Fix
 
