@@ -31,33 +31,35 @@ te_run {
 
     # -----------------------------------------------------------------------
     # Device sizes (cells/shelt_core.spice, shelt_integrator.spice,
-    # shelt_expander.spice, shelt_compressor.spice); w is
-    # per finger, the schematic's w is w x nf. Units of the matched arrays
-    # are one finger each.
+    # shelt_expander.spice, shelt_compressor.spice): w is per finger, so the
+    # schematic's w is w x nf; row is the most fingers drawn in one row. The
+    # matched arrays draw one finger a unit: MC is XMC1 and XMC2 of one
+    # integrator together, MS one integrator's XMS.
     # -----------------------------------------------------------------------
-    #              gen          w       l      nf
+    #              gen            w       l      nf    row
     set size {
-        MNC   {sg13_lv_nmos   1       4      1 }
-        MNB   {sg13_lv_nmos   2       8      1 }
-        MNQ   {sg13_lv_nmos   1       4      4 }
-        MNP   {sg13_lv_nmos   2       8      4 }
-        MPB   {sg13_lv_pmos   8       8      12}
-        MRC   {sg13_lv_nmos   8       4      16}
-        MSC   {sg13_lv_nmos   8       4      16}
-        MF    {sg13_lv_pmos   4       0.5    8 }
-        MFB   {sg13_lv_pmos   8       8      9 }
-        KO    {sg13_lv_pmos   2       0.13   1 }
-        KC    {sg13_lv_pmos   1       0.13   1 }
-        MPX   {sg13_lv_pmos   4       0.13   1 }
-        MEC   {sg13_lv_pmos   5       0.5    32}
-        MNF   {sg13_lv_nmos   2       4      1 }
-        MNS   {sg13_lv_nmos   2       8      1 }
-        MC    {sg13_lv_pmos   8.13    8      1 }
-        MRP   {sg13_lv_pmos   8       8      1 }
-        MS    {sg13_lv_nmos   4       16     1 }
+        MNC   {sg13_lv_nmos   1       4      5     5 }
+        MNB   {sg13_lv_nmos   2       8      5     5 }
+        MNQ   {sg13_lv_nmos   1       4      8     8 }
+        MNP   {sg13_lv_nmos   2       8      8     4 }
+        MPB   {sg13_lv_pmos   8       4      12    6 }
+        MRC   {sg13_lv_nmos   8       2      16    8 }
+        MSC   {sg13_lv_nmos   8       2      8     8 }
+        MF    {sg13_lv_pmos   4       0.5    8     8 }
+        MFB   {sg13_lv_pmos   6       2      3     3 }
+        KO    {sg13_lv_pmos   2       0.13   1     1 }
+        KC    {sg13_lv_pmos   1       0.13   1     1 }
+        MPX   {sg13_lv_pmos   4       0.13   1     1 }
+        MEC   {sg13_lv_pmos   5       0.5    32    16}
+        MNF   {sg13_lv_nmos   2       4      1     1 }
+        MNS   {sg13_lv_nmos   2       8      1     1 }
+        MC    {sg13_lv_pmos   8.13    8      6     - }
+        MRP   {sg13_lv_pmos   8       8      6     - }
+        MS    {sg13_lv_nmos   4       16     4     - }
+        MR    {sg13_lv_nmos   4       16     8     - }
     }
     # capacitors: cap_cmim w = l; CU is a unit of C1 and C2, eight each
-    set cap {CU 26.83  CC 28  CFN 40  CFP 40  CNS 20  CNC 10}
+    set cap {CU 26.83  CC 28  CNS 20  CNC 10}
 
     # -----------------------------------------------------------------------
     # Trunk: one Metal4 track a net, from the top. The compressor's and the
@@ -133,10 +135,9 @@ te_run {
         global size gy
         set box {}
         foreach r $list {
-            lassign $r key inst d g s b bulk maxnf
-            lassign [dict get $size $key] gen w l nf
+            lassign $r key inst d g s b bulk
+            lassign [dict get $size $key] gen w l nf maxnf
             if {$bulk eq ""} { set bulk merge }
-            if {$maxnf eq ""} { set maxnf $nf }
             set left $nf
             set k 0
             while {$left > 0} {
@@ -155,6 +156,28 @@ te_run {
     proc well {box} {
         lassign $box x0 y0 x1 y1
         rect nwell [expr {$x0 - 0.6}] [expr {$y0 - 0.35}] [expr {$x1 + 0.4}] [expr {$y1 + 0.6}]
+    }
+
+    # A common-centroid order of units: counts is {net n ...}, every n even;
+    # the left half places each net's n/2 units at even spacing, the right
+    # half is its mirror image.
+    proc centroid {counts} {
+        set half 0
+        foreach {net n} $counts {
+            if {$n % 2} { error "centroid: $net has an odd count $n" }
+            incr half [expr {$n / 2}]
+        }
+        set slots {}
+        set i 0
+        foreach {net n} $counts {
+            for {set k 0} {$k < $n / 2} {incr k} {
+                lappend slots [list [expr {($k + 0.5) * $half / ($n / 2.0)}] $i $net]
+            }
+            incr i
+        }
+        set left {}
+        foreach slot [lsort -real -index 0 [lsort -integer -index 1 $slots]] { lappend left [lindex $slot 2] }
+        return [concat $left [lreverse $left]]
     }
 
     # A row of one-finger units, left edge x0, diffusion tops at ytop. slots
@@ -283,16 +306,15 @@ te_run {
         {MNB mnb NB  NB  VSS VSS}
         {MNQ mnq PB  IB  PQ  VSS sep}
         {MNP mnp PQ  NB  VSS VSS}
-        {MRC mrc NC  NC  NS  VSS sep 8}
-        {MSC msa CS1 NC  MS1 VSS sep 8}
-        {MSC msb CS2 NC  MS2 VSS sep 8}
+        {MRC mrc NC  NC  NS  VSS sep}
+        {MSC msa CS1 NC  MS1 VSS sep}
+        {MSC msb CS2 NC  MS2 VSS sep}
         {MNF mnf VDD B3  GC  VSS sep}
         {MNS mns GC  NB  VSS VSS}
     }
     set wmax 0
     foreach r $nrows {
-        lassign [dict get $size [lindex $r 0]] gen w l nf
-        set n [expr {[llength $r] > 7 ? [lindex $r 7] : $nf}]
+        lassign [dict get $size [lindex $r 0]] gen w l nf n
         set wmax [expr {max($wmax, [rowwidth $l $n])}]
     }
     set bx [expr {$x0 + $wmax + 1.5}]
@@ -319,9 +341,9 @@ te_run {
     # cascode (on D), each well 3.4 from the next
     # -----------------------------------------------------------------------
     set vrows {
-        {MPB mpb PB  PB     VDD VDD merge 6}
-        {MFB mfa B2F PB     VDD VDD merge 5}
-        {MFB mfb B3F PB     VDD VDD merge 5}
+        {MPB mpb PB  PB     VDD VDD}
+        {MFB mfa B2F PB     VDD VDD}
+        {MFB mfb B3F PB     VDD VDD}
         {KO  koa B2F PARK_N VDD VDD}
         {KO  kob B3F PARK_N VDD VDD}
         {KC  kca CS1 PARK_N VDD VDD}
@@ -329,13 +351,12 @@ te_run {
         {MPX mpx X   EN     VDD VDD}
     }
     set wells [list [list MF ofa VSS CS1 B2F B2F merge] [list MF ofb VSS CS2 B3F B3F merge] \
-                    [list MEC mec OUT GC D D merge 16]]
+                    [list MEC mec OUT GC D D merge]]
     foreach {list nets} [list $vrows {PB VDD B2F B3F PARK_N CS1 CS2 X EN} \
                               $wells {VSS CS1 B2F CS2 B3F OUT GC D}] {
         set wmax 0
         foreach r $list {
-            lassign [dict get $size [lindex $r 0]] gen w l nf
-            set n [expr {[llength $r] > 7 ? [lindex $r 7] : $nf}]
+            lassign [dict get $size [lindex $r 0]] gen w l nf n
             set wmax [expr {max($wmax, [rowwidth $l $n])}]
         }
         set bx [expr {$x0 + $wmax + 1.5}]
@@ -358,21 +379,21 @@ te_run {
 
     # -----------------------------------------------------------------------
     # Matched arrays below the trunk. Charge sources: XMC1 and XMC2 of
-    # integrator 1 (drain V1) and of integrator 2 (V2), six units each, and
-    # XMRP (NC), three units, in one row about its centre, a dummy at each
-    # end. Level-shift sinks: XMS of integrator 1 (MS1) and 2 (MS2) and XMR
-    # (NS), four units each, in two rows, the second the first turned about
-    # the centre, a dummy at each end of each row.
+    # integrator 1 (drain V1) and of integrator 2 (V2), and XMRP (NC), in
+    # one row; level-shift sinks: XMS of integrator 1 (MS1) and 2 (MS2) and
+    # XMR (NS), in two rows. Each row is a mirror image about its centre and
+    # the two sink rows hold the same units, so every device's centroid is
+    # the array's; a dummy at each end of each row.
     # -----------------------------------------------------------------------
-    lassign [dict get $size MC] gen wc lc
-    lassign [dict get $size MRP] gen wr
-    lassign [dict get $size MS] gen ws ls
-    set cslots {- V1 V2 V1 V2 NC V1 V2 NC V2 V1 NC V2 V1 V2 V1 -}
-    set srow1  {- MS1 MS2 NS MS1 MS2 NS -}
-    set srow2  {- NS MS2 MS1 NS MS2 MS1 -}
+    lassign [dict get $size MC] gen wc lc nc
+    lassign [dict get $size MRP] gen wr lr nr
+    lassign [dict get $size MS] gen ws ls ns
+    lassign [dict get $size MR] gen wm lm nm
+    set cslots [concat - [centroid [list V1 $nc V2 $nc NC $nr]] -]
+    set srow   [concat - [centroid [list MS1 [expr {$ns / 2}] MS2 [expr {$ns / 2}] NS [expr {$nm / 2}]]] -]
     set pc [expr {$lc + 1.88}]
     set ps [expr {$ls + 1.88}]
-    set bx [expr {$x0 + max([llength $cslots] * $pc, [llength $srow1] * $ps) + 2.1}]
+    set bx [expr {$x0 + max([llength $cslots] * $pc, [llength $srow] * $ps) + 2.1}]
     foreach net {V1 V2 NC PB VDD MS1 MS2 NS VSS} {
         bus_at $net $bx
         set bx [expr {$bx + 1.2}]
@@ -382,11 +403,11 @@ te_run {
                PB VDD $x0 $y {V1 V2 NC}]
     well $a
     set y [expr {[lindex $a 1] - 0.35 - 3.0 - 0.9 - 0.8 * 4}]
-    set a [unitrow sg13_lv_nmos $ls $srow1 [dict create MS1 $ws MS2 $ws NS $ws - $ws] \
-               NS VSS $x0 $y {MS1 MS2 NS}]
-    set y [expr {[lindex $a 1] - 1.4 - 0.9 - 0.8 * 4}]
-    unitrow sg13_lv_nmos $ls $srow2 [dict create MS1 $ws MS2 $ws NS $ws - $ws] \
-        NS VSS $x0 $y {MS1 MS2 NS}
+    foreach k {1 2} {
+        set a [unitrow sg13_lv_nmos $ls $srow [dict create MS1 $ws MS2 $ws NS $wm - $ws] \
+                   NS VSS $x0 $y {MS1 MS2 NS}]
+        set y [expr {[lindex $a 1] - 1.4 - 0.9 - 0.8 * 4}]
+    }
     group_to_trunk
     set x0 [expr {$bx + 4.0}]
 
@@ -396,8 +417,8 @@ te_run {
     # element has no Metal3
     # -----------------------------------------------------------------------
     set ycap [expr {$ytop + $ly1 - $ly0 + 4.0}]
-    foreach {col b c top bot} {0 1.0 CFN NB VSS  0 50.5 CNC NC VSS  1 1.0 CFP PB VDD
-                               1 50.5 CNS NS VSS  2 1.0 CC CS1 VSS  2 38.0 CC CS2 VSS} {
+    foreach {col b c top bot} {0 1.0 CC CS1 VSS  1 1.0 CC CS2 VSS  2 1.0 CNS NS VSS
+                               2 30.0 CNC NC VSS} {
         set bx [expr {$col * $pitch - $lx0 + $b}]
         bus_at $top $bx
         bus_at $bot [expr {$bx + 1.2}]

@@ -8,7 +8,7 @@
 # Plan: one transistor a row, left edges at x = 0, rows from the top:
 #   M0 (n-well on E) | MR, MEN, MU (one n-well on VDD) | MF in its isolated
 #   p-well tied to its source SF (buried n-layer, n-well and n-tap rings on
-#   VDD) | MB (two rows of 5 fingers), MMS, MD, MM (two rows of 8 fingers)
+#   VDD) | MB (one row of 5 fingers), MMS, MD, MM (two rows of 8 fingers)
 #   in the substrate.
 # Each row's drain, gate and source leave to the right in Metal2 onto a
 # channel of Metal3 buses, one a net (te_common.tcl, mos). Right of the
@@ -71,9 +71,8 @@ te_run {
     # NMOS rows in the substrate, 1.0 clear of the buried layer (NBL.e) and the ring
     # -----------------------------------------------------------------------
     set y [expr {$ay0 - 2.1 - 1.4}]
-    set rb1 [mos sg13_lv_nmos mb1 0 $y    2    8    5   SF NB  VSS VSS]
-    set rb2 [mos sg13_lv_nmos mb2 0 [below $rb1] 2 8 5  SF NB  VSS VSS]
-    set rs  [mos sg13_lv_nmos mms 0 [below $rb2] 4 0.13 2 MS EN VSS VSS]
+    set rb  [mos sg13_lv_nmos mb  0 $y    2    4    5   SF NB  VSS VSS]
+    set rs  [mos sg13_lv_nmos mms 0 [below $rb] 4 0.13 2 MS EN VSS VSS]
     set rd  [mos sg13_lv_nmos md  0 [below $rs] 1   6    1   R  R   MS  VSS sep]
     set rm1 [mos sg13_lv_nmos mm1 0 [below $rd] 1   6    8   SF R   MS  VSS sep]
     set rm2 [mos sg13_lv_nmos mm2 0 [below $rm1] 1  6    8   SF R   MS  VSS sep]

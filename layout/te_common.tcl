@@ -242,7 +242,7 @@ proc bus_reset {} {
 proc mim {name xc yc w top bot} {
     global te_bus te_via
     set h [expr {$w / 2.0}]
-    if {$w > 30} { bigmim $name $xc $yc $w } else { device cap_cmim $name $xc $yc w $w l $w }
+    device cap_cmim $name $xc $yc w $w l $w
     set tx [dict get $te_bus $top]
     set bx [dict get $te_bus $bot]
     set xe [expr {$xc - $h - 0.3}]
@@ -260,30 +260,6 @@ proc mim {name xc yc w top bot} {
     rect m4   $tx [expr {$yt - 0.6}] [expr {$tx + 0.6}] [expr {$yt + 0.5}]
     rect via3 [expr {$tx + 0.1}] [expr {$yt - 0.5}] [expr {$tx + 0.5}] [expr {$yt - 0.1}]
     dict lappend te_via $top [expr {$yt - 0.5}] [expr {$yt - 0.1}]
-}
-
-# The kit's generator draws a cap_cmim of 30u at most. A larger one (up to
-# the deck's 5625 um2, MIM.g) is painted as the generator paints a smaller
-# one: Metal5 plate 0.6 beyond the MIM, a 0.2 ring of mimcap round the
-# mimcapcontact; in a cell of its own, centred on (xc, yc).
-proc bigmim {name xc yc w} {
-    global te_top
-    set def cmim_[string map {. p} $w]
-    if {$def ni [cellname list allcells]} {
-        file delete -force $def.mag
-        load $def
-        set h [expr {$w / 2.0}]
-        set b [expr {$h + 0.6}]
-        set c [expr {$h - 0.2}]
-        rect metal5 -$b -$b $b $b
-        ring mimcap -$h -$h $h $h 0.2
-        rect mimcapcontact -$c -$c $c $c
-        load $te_top
-    }
-    box values 0 0 0 0
-    getcell $def
-    identify $name
-    place_at $name $xc $yc
 }
 
 # Wells and rings of an NMOS row in an isolated p-well, tied to the row's own

@@ -10,4 +10,4 @@ The capacitors were sized in the schematic (8.6 pF for the cutoff) without the k
 
 ## Fix
 
-The drawn core (layout/shelt_core.tcl) makes each of C1 and C2 of eight units of 26.83 x 26.83 um, in a 4 x 4 checkerboard so that the two are common-centroid; by the kit's model (1.5 fF/um2 of area, 0.04 fF/um of edge) eight units give 8.672 pF against 8.676 pF for one 76 x 76 device. LVS compares capacitors by area and perimeter (to 1 %), so the schematic must name the same units: in cells/shelt_core.spice the lines XC1 and XC2 become eight lines each of `cap_cmim w=26.83u l=26.83u` between V1 (or V2) and VDD. Until then the match is shown against a copy of cells/ with that change (signoff/shelt_core.toml, -D cells=FOLDER). The filter capacitors of the bias lines (40 x 40 um) are under the deck's limit and are painted as the generator paints a smaller one (bigmim in layout/te_common.tcl).
+The drawn core (layout/shelt_core.tcl) makes each of C1 and C2 of eight units of 26.83 x 26.83 um, in a 4 x 4 checkerboard so that the two are common-centroid; by the kit's model (1.5 fF/um2 of area, 0.04 fF/um of edge) eight units give 8.672 pF against 8.676 pF for one 76 x 76 device. LVS compares capacitors by area and perimeter (to 1 %), so the schematic must name the same units: in cells/shelt_core.spice the lines XC1 and XC2 become eight lines each of `cap_cmim w=26.83u l=26.83u` between V1 (or V2) and VDD. Until then the match is shown against a copy of cells/ with that change (signoff/shelt_core.toml, -D cells=FOLDER).
