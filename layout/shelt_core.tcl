@@ -13,11 +13,12 @@
 # and reaches it with Metal3 (the element cells' port buses, extended, and
 # each group's own channel of buses), with one Via3 on its own track.
 #   above: the compressor element C between expander elements 1 and 2;
-#          the integrator elements, TA and TS of each integrator a mirror
-#          pair about their emitter wires; C1 and C2
+#          CFN; the filter rppds of NB and PB; the integrator elements, TA and TS of each integrator a
+#          mirror pair about their emitter wires; C1 and C2
 #   below: expander elements 3 and 4 with the feedback element F between
-#          them, under C; the NMOS rows (bias lines, cascodes, expander
-#          gate); the load cell; the PMOS rows (PB diode, level-shift
+#          them, under C; the NMOS rows (bias lines, their filter switches,
+#          cascodes, expander gate); the load cell;
+#          the PMOS rows (PB diode and its filter switches, level-shift
 #          followers and their sinks, parking and power-down switches);
 #          the matched arrays of the charge sources against XMRP and of
 #          the level-shift sinks against XMR
@@ -53,13 +54,19 @@ te_run {
         MEC   {sg13_lv_pmos   5       0.5    32    16}
         MNF   {sg13_lv_nmos   2       4      1     1 }
         MNS   {sg13_lv_nmos   2       8      1     1 }
+        IPN   {sg13_lv_nmos   0.5     0.13   1     1 }
+        IPP   {sg13_lv_pmos   1       0.13   1     1 }
+        SN    {sg13_lv_nmos   1       0.13   1     1 }
+        SP    {sg13_lv_pmos   6       0.13   1     1 }
         MC    {sg13_lv_pmos   8.13    8      6     - }
         MRP   {sg13_lv_pmos   8       8      6     - }
         MS    {sg13_lv_nmos   4       16     4     - }
         MR    {sg13_lv_nmos   4       16     8     - }
     }
     # capacitors: cap_cmim w = l; CU is a unit of C1 and C2, eight each
-    set cap {CU 26.83  CC 28  CNS 20  CNC 10}
+    set cap {CU 26.83  CC 28  CFN 60  CNS 20  CNC 10}
+    # bias-line filter resistors: rppd w, l, b (the kit's KLayout PCell)
+    set res {RNB {0.5u 96u 3}  RPB {0.5u 48u 3}}
 
     # -----------------------------------------------------------------------
     # Trunk: one Metal4 track a net, from the top. The compressor's and the
@@ -67,8 +74,8 @@ te_run {
     # the compressor's nets (X, XB, VDD on its GN) sit above the feedback
     # element's (FB, B3, EN on its GN).
     # -----------------------------------------------------------------------
-    set trunk {X XB VDD V1 V2 B2 B2F B3F IB PARK_N PB NB NC NS CS1 CS2 MS1 MS2
-               GC OUT EN B3 FB D VSS}
+    set trunk {X XB VDD V1 V2 B2 B2F B3F IB PARK_N PRE PRE_N PARK NBD PBD PB NB NC NS
+               CS1 CS2 MS1 MS2 GC OUT EN B3 FB D VSS}
     set trk [dict create]
     set i 0
     foreach net $trunk {
@@ -251,6 +258,39 @@ te_run {
     }
     set ::te_unit 0
 
+    # An rppd of the kit's KLayout PCell (layout/rppd_pcell.py), with its
+    # cell's bottom-left at (x0, yb); for b = 3, four legs 0.18 apart, both
+    # ends lie at its bottom, on Metal1 at (0.02..w-0.02, -0.43..-0.13) and
+    # (3w+0.56..4w+0.52, -0.45..-0.15) in its cell. The left end (net a)
+    # drops 1.2 in Metal2 and runs to its bus under the right end (net b),
+    # which runs to its bus at its own height. Returns the right edge.
+    proc rppd {name w l b x0 yb a bnet} {
+        global te_root te_top
+        if {$b != 3} { error "rppd $name: the ends are placed for b = 3" }
+        exec klayout -b -r [file join $te_root layout rppd_pcell.py] -rd w=$w -rd l=$l -rd b=$b \
+            -rd cell=shelt_core_$name -rd gds=shelt_core_$name.gds >@ stdout 2>@ stderr
+        gds readonly true
+        gds read shelt_core_$name.gds
+        gds readonly false
+        load $te_top
+        box values 0 0 0 0
+        getcell shelt_core_$name
+        identify $name
+        lassign [place_at $name 0 0] lx0 ly0 lx1 ly1
+        set ox [expr {$x0 - $lx0}]
+        set oy [expr {$yb - $ly0}]
+        place_at $name $ox $oy
+        set wu [expr {[string trimright $w u]}]
+        set xa [expr {$ox + $wu / 2.0}]
+        set xb [expr {$ox + 0.54 + 3.5 * $wu}]
+        rect via1 [expr {$xa - 0.2}] [expr {$oy - 0.43}] [expr {$xa + 0.2}] [expr {$oy - 0.13}]
+        rect m2 [expr {$xa - 0.25}] [expr {$oy - 1.9}] [expr {$xa + 0.25}] [expr {$oy - 0.08}]
+        to_bus $a [expr {$xa - 0.25}] [expr {$oy - 1.9}] [expr {$oy - 1.5}]
+        rect via1 [expr {$xb - 0.2}] [expr {$oy - 0.45}] [expr {$xb + 0.2}] [expr {$oy - 0.15}]
+        to_bus $bnet [expr {$xb - 0.25}] [expr {$oy - 0.5}] [expr {$oy - 0.1}]
+        return [expr {$ox + $lx1}]
+    }
+
     # Place a cell (a .mag in build/layout) with its origin at (ox, oy).
     proc cell {def inst ox oy} {
         box values 0 0 0 0
@@ -294,7 +334,32 @@ te_run {
         cell_to_trunk [te_ports $ox $nets] [expr {$above ? $oy + $ly1 : $oy + $ly0}]
     }
     set xnext [expr {3 * $pitch}]
-    set xabove $xnext
+    # CFN (NB) above the trunk right of the log elements
+    set w [dict get $cap CFN]
+    bus_at NB [expr {$xnext + 1.0}]
+    bus_at VSS [expr {$xnext + 2.2}]
+    mim cfn [expr {$xnext + 6.8 + $w / 2.0}] [expr {$ytop + 1.0 + $w / 2.0}] $w NB VSS
+    group_to_trunk
+    set x0 [expr {$xnext + 6.8 + $w + 4.6}]
+
+    # the filter resistors above the trunk, standing side by side left of
+    # their buses: NBD to NB and PBD to PB, their bodies on the substrate
+    set bx [expr {$x0 + 1.5}]
+    foreach {key r} $res {
+        set bx [expr {$bx + 4.0 * [string trimright [lindex $r 0] u] + 0.94 + 2.0}]
+    }
+    foreach net {NBD NB PBD PB} {
+        bus_at $net $bx
+        set bx [expr {$bx + 1.2}]
+    }
+    set y [expr {$ytop + 2.0}]
+    foreach {key d s} {RNB NBD NB  RPB PBD PB} {
+        set x0 [expr {[rppd [string tolower $key] {*}[dict get $res $key] $x0 $y $d $s] + 2.0}]
+        # the next one 3.0 higher, so that its ends' wires pass over these
+        set y [expr {$y + 3.0}]
+    }
+    group_to_trunk
+    set xabove [expr {$bx + 4.0}]
 
     # -----------------------------------------------------------------------
     # NMOS rows below the trunk, in the substrate
@@ -302,15 +367,18 @@ te_run {
     set x0 $xnext
     set gy $ybot
     set nrows {
-        {MNC mnc IB  IB  NB  VSS sep}
-        {MNB mnb NB  NB  VSS VSS}
-        {MNQ mnq PB  IB  PQ  VSS sep}
-        {MNP mnp PQ  NB  VSS VSS}
-        {MRC mrc NC  NC  NS  VSS sep}
-        {MSC msa CS1 NC  MS1 VSS sep}
-        {MSC msb CS2 NC  MS2 VSS sep}
-        {MNF mnf VDD B3  GC  VSS sep}
-        {MNS mns GC  NB  VSS VSS}
+        {MNC mnc IB   IB     NBD VSS sep}
+        {MNB mnb NBD  NBD    VSS VSS}
+        {MNQ mnq PBD  IB     PQ  VSS sep}
+        {MNP mnp PQ   NBD    VSS VSS}
+        {MRC mrc NC   NC     NS  VSS sep}
+        {MSC msa CS1  NC     MS1 VSS sep}
+        {MSC msb CS2  NC     MS2 VSS sep}
+        {MNF mnf VDD  B3     GC  VSS sep}
+        {MNS mns GC   NB     VSS VSS}
+        {IPN ipn PARK PARK_N VSS VSS}
+        {SN  snb NB   PARK   NBD VSS sep}
+        {SN  snp NB   PRE    NBD VSS sep}
     }
     set wmax 0
     foreach r $nrows {
@@ -318,7 +386,7 @@ te_run {
         set wmax [expr {max($wmax, [rowwidth $l $n])}]
     }
     set bx [expr {$x0 + $wmax + 1.5}]
-    foreach net {IB NB PQ PB NC NS CS1 MS1 CS2 MS2 VDD B3 GC VSS} {
+    foreach net {IB NB NBD PQ PB PBD NC NS CS1 MS1 CS2 MS2 VDD B3 GC VSS PARK PARK_N PRE} {
         bus_at $net $bx
         set bx [expr {$bx + 1.2}]
     }
@@ -341,7 +409,7 @@ te_run {
     # cascode (on D), each well 3.4 from the next
     # -----------------------------------------------------------------------
     set vrows {
-        {MPB mpb PB  PB     VDD VDD}
+        {MPB mpb PBD PBD    VDD VDD}
         {MFB mfa B2F PB     VDD VDD}
         {MFB mfb B3F PB     VDD VDD}
         {KO  koa B2F PARK_N VDD VDD}
@@ -349,10 +417,13 @@ te_run {
         {KC  kca CS1 PARK_N VDD VDD}
         {KC  kcb CS2 PARK_N VDD VDD}
         {MPX mpx X   EN     VDD VDD}
+        {IPP ipp PARK PARK_N VDD VDD}
+        {SP  spb PB  PARK_N PBD VDD sep}
+        {SP  spp PB  PRE_N  PBD VDD sep}
     }
     set wells [list [list MF ofa VSS CS1 B2F B2F merge] [list MF ofb VSS CS2 B3F B3F merge] \
                     [list MEC mec OUT GC D D merge]]
-    foreach {list nets} [list $vrows {PB VDD B2F B3F PARK_N CS1 CS2 X EN} \
+    foreach {list nets} [list $vrows {PB PBD VDD B2F B3F PARK_N CS1 CS2 X EN PARK PRE_N} \
                               $wells {VSS CS1 B2F CS2 B3F OUT GC D}] {
         set wmax 0
         foreach r $list {
@@ -521,7 +592,8 @@ te_run {
 
     # -----------------------------------------------------------------------
     # Trunk tracks, and the ports on them at the left end, in the order of
-    # .subckt shelt_core VDD VSS X XB FB OUT IB EN PARK_N V1 V2 B2 B2F B3 B3F
+    # .subckt shelt_core VDD VSS X XB FB OUT IB EN PARK_N PRE PRE_N V1 V2 B2
+    # B2F B3 B3F
     # -----------------------------------------------------------------------
     foreach a $verticals {
         lassign $a na xa above
@@ -538,7 +610,7 @@ te_run {
         lassign [dict get $trk $net] y0 y1
         rect m4 -4.0 $y0 [expr {[tcl::mathfunc::max {*}$xs] + 0.6}] $y1
     }
-    foreach net {VDD VSS X XB FB OUT IB EN PARK_N V1 V2 B2 B2F B3 B3F} {
+    foreach net {VDD VSS X XB FB OUT IB EN PARK_N PRE PRE_N V1 V2 B2 B2F B3 B3F} {
         if {![dict exists $taps $net]} { error "port $net has no track" }
         lassign [dict get $trk $net] y0 y1
         pin $net m4 -4.0 $y0 -2.0 $y1

@@ -193,12 +193,23 @@ proc mos {gen name x0 ytop w l nf d g s b {bulk merge}} {
     set dt $ytop
     # drain Metal2 on the lower 70 % of each drain column, clear of the gate
     # strip's ears above the fingers (M2.b)
+    set narrow [expr {$w < 1}]
+    if {$narrow && $nf != 1} { error "$name: a finger under 1 um is drawn alone" }
     device $gen $name $ox $oy w $w l $l nf $nf guard 0 topc 1 botc 0 conn_gates 1 \
-        viasrc 0 viadrn +70 viagate 100
+        viasrc 0 viadrn [expr {$narrow ? 0 : "+70"}] viagate 100
     set xr [expr {$ox + $hw + 0.6}]
-    # drain strap across the drain columns
+    # drain strap across the drain columns; a finger under 1 um leaves no
+    # room for a via between its gate strip and its source, so its drain
+    # reaches the strap through Metal1 and a Via1 left of the device
     set mid [expr {$oy - 0.095}]
-    to_bus $d [expr {$ox - $nf * $p / 2.0 - 0.1}] [expr {$mid - 0.3}] [expr {$mid + 0.1}]
+    if {$narrow} {
+        set xdc [expr {$ox - $p / 2.0}]
+        rect m1 [expr {$xdc - 0.9}] [expr {$mid - 0.25}] [expr {$xdc + 0.1}] [expr {$mid + 0.1}]
+        rect via1 [expr {$xdc - 0.85}] [expr {$mid - 0.25}] [expr {$xdc - 0.45}] [expr {$mid + 0.1}]
+        to_bus $d [expr {$xdc - 0.9}] [expr {$mid - 0.25}] [expr {$mid + 0.1}]
+    } else {
+        to_bus $d [expr {$ox - $nf * $p / 2.0 - 0.1}] [expr {$mid - 0.3}] [expr {$mid + 0.1}]
+    }
     # gate strip out to the right
     to_bus $g [expr {$ox + ($nf - 1) * $p / 2.0}] [expr {$dt + 0.12}] [expr {$dt + 0.32}]
     # source columns down to a Metal1 strap under the row
@@ -242,7 +253,7 @@ proc bus_reset {} {
 proc mim {name xc yc w top bot} {
     global te_bus te_via
     set h [expr {$w / 2.0}]
-    device cap_cmim $name $xc $yc w $w l $w
+    if {$w > 30} { bigmim $name $xc $yc $w } else { device cap_cmim $name $xc $yc w $w l $w }
     set tx [dict get $te_bus $top]
     set bx [dict get $te_bus $bot]
     set xe [expr {$xc - $h - 0.3}]
@@ -260,6 +271,30 @@ proc mim {name xc yc w top bot} {
     rect m4   $tx [expr {$yt - 0.6}] [expr {$tx + 0.6}] [expr {$yt + 0.5}]
     rect via3 [expr {$tx + 0.1}] [expr {$yt - 0.5}] [expr {$tx + 0.5}] [expr {$yt - 0.1}]
     dict lappend te_via $top [expr {$yt - 0.5}] [expr {$yt - 0.1}]
+}
+
+# The kit's generator draws a cap_cmim of 30u at most. A larger one (up to
+# the deck's 5625 um2, MIM.g) is painted as the generator paints a smaller
+# one: Metal5 plate 0.6 beyond the MIM, a 0.2 ring of mimcap round the
+# mimcapcontact; in a cell of its own, centred on (xc, yc).
+proc bigmim {name xc yc w} {
+    global te_top
+    set def cmim_[string map {. p} $w]
+    if {$def ni [cellname list allcells]} {
+        file delete -force $def.mag
+        load $def
+        set h [expr {$w / 2.0}]
+        set b [expr {$h + 0.6}]
+        set c [expr {$h - 0.2}]
+        rect metal5 -$b -$b $b $b
+        ring mimcap -$h -$h $h $h 0.2
+        rect mimcapcontact -$c -$c $c $c
+        load $te_top
+    }
+    box values 0 0 0 0
+    getcell $def
+    identify $name
+    place_at $name $xc $yc
 }
 
 # Wells and rings of an NMOS row in an isolated p-well, tied to the row's own
