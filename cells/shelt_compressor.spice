@@ -11,8 +11,4 @@ XTE   VDD XB  X   NB  PB  EN  VDD VDD VSS shelt_te
 * through the common gate while the element is unbiased, and the integrator
 * element that reads X stays off
 XMPX  X   EN  VDD VDD sg13_lv_pmos w=4u l=0.13u ad=1.4p as=1.4p pd=8.7u ps=8.7u
-
-* wire loads
-XCPX  X   VSS cparasitic c=20f
-XCPB  XB  VSS cparasitic c=5f
 .ends shelt_compressor

@@ -40,8 +40,6 @@ XRNB  NBD NB  VSS rppd w=0.5u l=96u b=7
 XSNB  NB  PARK NBD VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XSNP  NB  PRE  NBD VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XCFN  NB  VSS cap_cmim w=40u l=40u
-XCND  NBD VSS cparasitic c=10f
-XCNB  NB  VSS cparasitic c=20f
 
 * PB: eight unit copies into an eight-unit PMOS diode; its units are 4 um
 * long, against 8 um in the charge sources, to keep the line light, which
@@ -52,8 +50,6 @@ XMPB  PBD PBD VDD VDD sg13_lv_pmos w=96u ng=12 l=4u ad=33p as=33p pd=195u ps=195
 XRPB  PBD PB  VSS rppd w=0.5u l=48u b=3
 XSPB  PB  PARK_N PBD VDD sg13_lv_pmos w=6u l=0.13u ad=2p as=2p pd=12.7u ps=12.7u
 XSPP  PB  PRE_N  PBD VDD sg13_lv_pmos w=6u l=0.13u ad=2p as=2p pd=12.7u ps=12.7u
-XCPD  PBD VSS cparasitic c=10f
-XCPB  PB  VSS cparasitic c=20f
 
 * NS and NC: the level-shift sinks copy PB units, so that their ratio to
 * the charge sources is set by PMOS units alone. Two units run through two
@@ -73,8 +69,23 @@ XINT1 VDD VSS XB  V1  B2  B2F NB  PB  NS  NC  PARK_N shelt_integrator
 XINT2 VDD VSS B2  V2  B3  B3F NB  PB  NS  NC  PARK_N shelt_integrator
 XEXP  VDD VSS B3  OUT FB  NB  PB  EN  shelt_expander
 
-* integrator capacitors, 8.6 pF each, bottom plate on VDD so the states
-* follow the supply as the log voltages do
-XC1   V1  VDD cap_cmim w=76u l=76u
-XC2   V2  VDD cap_cmim w=76u l=76u
+* integrator capacitors, 8.67 pF each, bottom plate on VDD so the states
+* follow the supply as the log voltages do; eight units each, because one
+* cap_cmim may not exceed 5,625 um2, drawn as a common-centroid checkerboard
+XC11  V1  VDD cap_cmim w=26.83u l=26.83u
+XC12  V1  VDD cap_cmim w=26.83u l=26.83u
+XC13  V1  VDD cap_cmim w=26.83u l=26.83u
+XC14  V1  VDD cap_cmim w=26.83u l=26.83u
+XC15  V1  VDD cap_cmim w=26.83u l=26.83u
+XC16  V1  VDD cap_cmim w=26.83u l=26.83u
+XC17  V1  VDD cap_cmim w=26.83u l=26.83u
+XC18  V1  VDD cap_cmim w=26.83u l=26.83u
+XC21  V2  VDD cap_cmim w=26.83u l=26.83u
+XC22  V2  VDD cap_cmim w=26.83u l=26.83u
+XC23  V2  VDD cap_cmim w=26.83u l=26.83u
+XC24  V2  VDD cap_cmim w=26.83u l=26.83u
+XC25  V2  VDD cap_cmim w=26.83u l=26.83u
+XC26  V2  VDD cap_cmim w=26.83u l=26.83u
+XC27  V2  VDD cap_cmim w=26.83u l=26.83u
+XC28  V2  VDD cap_cmim w=26.83u l=26.83u
 .ends shelt_core

@@ -25,11 +25,4 @@ XTF   VDD IN  FB  NB  PB  EN  EN  VDD VSS shelt_te
 
 * load
 XRL   OUT VSS EN shelt_load
-
-* wire loads
-XCPO  OUT VSS cparasitic c=50f
-XCPI  IN  VSS cparasitic c=10f
-XCPF  FB  VSS cparasitic c=10f
-XCPD  D   VSS cparasitic c=30f
-XCPG  GC  VSS cparasitic c=5f
 .ends shelt_expander

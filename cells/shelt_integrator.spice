@@ -37,10 +37,4 @@ XMFB  OUTF PB  VDD VDD sg13_lv_pmos w=18u ng=3 l=2u ad=6.1p as=6.1p pd=37u ps=37
 * does not fight the switch while the bias lines come up
 XKO   OUTF PARK_N VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 XKC   CS  PARK_N VDD VDD sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
-
-* wire loads
-XCPS  STATE VSS cparasitic c=30f
-XCPO  OUT VSS cparasitic c=10f
-XCPC  CS  VSS cparasitic c=5f
-XCPM  MS  VSS cparasitic c=5f
 .ends shelt_integrator

@@ -45,11 +45,6 @@ XCC   B   G   cap_cmim w=16u l=16u
 * GN low lifts the output gate to VDD in power-down; the compressor holds
 * GN high so that it still passes the input current in power-down
 XMEN  G   GN  VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-
-* wire loads
-XCPG  G   VSS cparasitic c=5f
-XCPS  SF  VSS cparasitic c=5f
-XCPR  R   VSS cparasitic c=2f
 .ends shelt_te
 
 * ---------------------------------------------------------------------------
@@ -73,7 +68,4 @@ XMB   G   NB  VSS VSS sg13_lv_nmos w=2u  l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
 * compensation from B to the output gate
 XCC   B   G   cap_cmim w=8u l=8u
-
-* wire loads
-XCPG  G   VSS cparasitic c=5f
 .ends shelt_te_int

@@ -39,8 +39,8 @@ te_run {
     # -----------------------------------------------------------------------
     #              gen            w       l      nf    row
     set size {
-        MNC   {sg13_lv_nmos   1       4      5     5 }
-        MNB   {sg13_lv_nmos   2       8      5     5 }
+        MNC   {sg13_lv_nmos   1       4      2     2 }
+        MNB   {sg13_lv_nmos   2       8      2     2 }
         MNQ   {sg13_lv_nmos   1       4      8     8 }
         MNP   {sg13_lv_nmos   2       8      8     4 }
         MPB   {sg13_lv_pmos   8       4      12    6 }
@@ -64,9 +64,9 @@ te_run {
         MR    {sg13_lv_nmos   4       16     8     - }
     }
     # capacitors: cap_cmim w = l; CU is a unit of C1 and C2, eight each
-    set cap {CU 26.83  CC 28  CFN 60  CNS 20  CNC 10}
+    set cap {CU 26.83  CC 28  CFN 40  CNS 20  CNC 10}
     # bias-line filter resistors: rppd w, l, b (the kit's KLayout PCell)
-    set res {RNB {0.5u 96u 3}  RPB {0.5u 48u 3}}
+    set res {RNB {0.5u 96u 7}  RPB {0.5u 48u 3}}
 
     # -----------------------------------------------------------------------
     # Trunk: one Metal4 track a net, from the top. The compressor's and the
@@ -259,14 +259,14 @@ te_run {
     set ::te_unit 0
 
     # An rppd of the kit's KLayout PCell (layout/rppd_pcell.py), with its
-    # cell's bottom-left at (x0, yb); for b = 3, four legs 0.18 apart, both
-    # ends lie at its bottom, on Metal1 at (0.02..w-0.02, -0.43..-0.13) and
-    # (3w+0.56..4w+0.52, -0.45..-0.15) in its cell. The left end (net a)
+    # cell's bottom-left at (x0, yb); for an odd b, b + 1 legs 0.18 apart,
+    # both ends lie at its bottom, on Metal1 at (0.02..w-0.02, -0.43..-0.13)
+    # and under the last leg, b (w + 0.18) further right. The left end (net a)
     # drops 1.2 in Metal2 and runs to its bus under the right end (net b),
     # which runs to its bus at its own height. Returns the right edge.
     proc rppd {name w l b x0 yb a bnet} {
         global te_root te_top
-        if {$b != 3} { error "rppd $name: the ends are placed for b = 3" }
+        if {$b % 2 != 1} { error "rppd $name: the ends are placed for an odd b" }
         exec klayout -b -r [file join $te_root layout rppd_pcell.py] -rd w=$w -rd l=$l -rd b=$b \
             -rd cell=shelt_core_$name -rd gds=shelt_core_$name.gds >@ stdout 2>@ stderr
         gds readonly true
@@ -282,7 +282,7 @@ te_run {
         place_at $name $ox $oy
         set wu [expr {[string trimright $w u]}]
         set xa [expr {$ox + $wu / 2.0}]
-        set xb [expr {$ox + 0.54 + 3.5 * $wu}]
+        set xb [expr {$ox + $b * ($wu + 0.18) + $wu / 2.0}]
         rect via1 [expr {$xa - 0.2}] [expr {$oy - 0.43}] [expr {$xa + 0.2}] [expr {$oy - 0.13}]
         rect m2 [expr {$xa - 0.25}] [expr {$oy - 1.9}] [expr {$xa + 0.25}] [expr {$oy - 0.08}]
         to_bus $a [expr {$xa - 0.25}] [expr {$oy - 1.9}] [expr {$oy - 1.5}]
@@ -346,7 +346,8 @@ te_run {
     # their buses: NBD to NB and PBD to PB, their bodies on the substrate
     set bx [expr {$x0 + 1.5}]
     foreach {key r} $res {
-        set bx [expr {$bx + 4.0 * [string trimright [lindex $r 0] u] + 0.94 + 2.0}]
+        set legs [expr {[lindex $r 2] + 1}]
+        set bx [expr {$bx + $legs * [string trimright [lindex $r 0] u] + ($legs - 1) * 0.18 + 0.4 + 2.0}]
     }
     foreach net {NBD NB PBD PB} {
         bus_at $net $bx
