@@ -140,22 +140,142 @@ specification. Each that held for the plan is kept here.
    * - 1
      - No planned run judges the extracted core, so a layout that adds 1 pF
        to each integrator node could pass every schematic row.
-     - Not built yet: the drawn core gets its own configuration of kind
-       analog with DRC, LVS and a layout fault, and the dc, ac and noise
-       benches move to its extracted netlist. Listed in signoff/pending.
-     - none yet
+     - Built: the drawn core has its own configuration of kind analog with
+       DRC, LVS, extraction, a row on the core and a layout fault, and every
+       bench that includes the core simulates its extracted netlist.
+     - signoff run signoff/shelt_core.toml; dc, ac, noise, whole
    * - 2
      - At 200 nA the sense node and X may not settle before the precharge
        samples VLOG, so READY could rise with the output about 15 % low.
-     - Still open and listed: the wake-up at 200 nA, 10 uA and 50 uA misses
-       the 2 % settling at READY for a reason that acts at every current
-       (the level shifts recover slowly from their parking), so the case
-       cannot yet be told apart; the 200 nA and 50 uA runs are recorded by
-       make wakeup in runs/wakeup.txt.
-     - wake-up make target at 200 nA and 50 uA
+     - Still open and listed: after the bias lines were fixed, the wake-up
+       at 10 uA and 50 uA settles within 1 % at tt and fast, while at
+       200 nA it misses at every corner, so the case holds. The runs at
+       200 nA and 50 uA are project rows (wakeup_settle_200n and
+       wakeup_settle_50u).
+     - wakeup_200n and wakeup_50u benches
    * - 3
      - A sequencer in d_cosim draws no supply current, so the power bench
        would leave out its clock and leakage current.
      - Fixed: the power bench simulates the synthesised sequencer netlist of
        kit cells as transistors on the measured VDD.
      - power bench
+
+3 Review of the first cut
+=========================
+
+The first cut was reviewed as it stood on main, with the whole bench rerun
+at tt and more nodes saved, and the CI sign-off run read row by row. The
+table below keeps each case with its severity, the fix and the run that
+covers it. "Run" means the covering run exists and was made on the
+extracted core at tt, slow and fast; the figures are in the README's table
+and the rows still unmet in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 18 7
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run
+     - Status
+   * - FC1
+     - The core's bias lines are not settled when the precharge reads X (PB
+       1.12 V against 0.77 V at the end of the bias phase at tt), so the
+       states are precharged wrong and the output is 3.8 uA against
+       22.2 uA at READY.
+     - blocks
+     - Lines made from several units of IU (NB 2, PB 8, NS and NC 2), the
+       replica's PBP from 4 and kept biased, the bias phase 24 cycles; the
+       line filters are shorted in the bias phase and the precharge
+       (doc/failures/wakeup_settle.md). Each line's level against its
+       final value was read from saved waveforms, not printed as a bench
+       figure.
+     - whole bench; wakeup_200n and wakeup_50u
+     - run; wakeup rows open
+   * - FC2
+     - The nominal DC error uses the whole budget before mismatch (15 % at
+       tt, 16 % at fast).
+     - blocks
+     - Cascoded level-shift sinks on a PB-fed stacked-diode reference,
+       expander output cascode, integrator follower 3u/12u, charge units
+       1.7 % wide (doc/failures/core_gain_systematic.md).
+     - dc bench, nominal and 16 samples at each corner; core_dc
+     - run
+   * - FC3
+     - Two states at DC: samples settle where the feedback current exceeds
+       the input, and the benches reach the working state only by nodeset.
+     - blocks
+     - The starved state is not stable; the bad samples were operating
+       points that ngspice did not solve. The dc bench sweeps the input
+       with no nodeset, and the latch bench starts the whole circuit from
+       the starved state (doc/failures/dc_operating_point.md).
+     - latch bench and its row latch_recovery; dc bench
+     - run
+   * - FC4
+     - Stability at fast and 200 nA: filter feedback 27.6 degrees,
+       compressor diode 44.4 degrees.
+     - threatens
+     - Met now at every corner; the closed-loop response at 200 nA is
+       printed by the ac bench (peak_200n_db) beside the margin
+       (doc/failures/filter_peaking.md).
+     - loop bench; ac bench at 200 nA
+     - run
+   * - FC5
+     - The cutoff spread over the corners leaves no margin for the drawn
+       core's wiring capacitance.
+     - threatens
+     - The shift between 1 and 30 uA fell from 11 to 13 % to 7 to 9 % at
+       tt and fast with the accurate level shifts. At slow it rose to 18 %:
+       the level-shift sinks leave their cascode's protection at 30 and
+       50 uA. Not centred yet.
+     - ac bench on the extracted core
+     - run; cutoff_shift open
+   * - FC6
+     - Input noise 3.56 / 4.63 / 2.73 nA against 3 nA.
+     - threatens
+     - NB and PB low-passed near 60 to 80 kHz by rppd resistors; the
+       table of the ten largest contributors is in
+       doc/noise_contributors.md (doc/failures/noise_bias_lines.md).
+     - noise bench on the extracted core
+     - run; noise open
+   * - FC7
+     - Two measurement libraries, each with its own wrdata reader and phase
+       margin.
+     - style
+     - One library in scripts/ (one reader, one phase-margin procedure),
+       the posts in scripts/, tests named test_*.tcl with one tally.
+     - tests/test_*.tcl in CI
+     - run
+   * - FC8
+     - The pole pair peaks by 1.45 dB at 1 uA and 2.58 dB at fast, where a
+       Butterworth pair has none.
+     - threatens
+     - The ac bench prints the peaking and the attenuation at twice the
+       cutoff at every input; the project row ac_peaking holds 0.5 dB.
+       The peaking is not fixed: its causes are the X pole at low currents
+       and the level shifts' 4 MHz bandwidth (doc/failures/filter_peaking.md).
+     - ac bench
+     - run; ac_peaking open
+   * - CC
+     - The blocks had not been run at the crossings of supply, temperature
+       and process.
+     - threatens
+     - make crossed runs each block's shortest bench at six crossings and
+       records runs/crossed.txt. Misses there: the core's OUT above 0.5 V
+       at 50 uA at four crossings, VSET outside 0.385 to 0.415 V at the
+       temperature extremes of the swapped crossings, the bias start-up
+       above 1.5 us at four crossings, and the sequencer's power-down
+       current above 0.5 uA at four.
+     - make crossed (runs/crossed.txt)
+     - run
+   * - DC1
+     - The core was not drawn, so no row judged its wiring.
+     - blocks
+     - layout/shelt_core.tcl draws the core from the kit's generators;
+       signoff/shelt_core.toml checks DRC, LVS, extraction, the core's gain
+       and a layout fault, and signoff/shelt.toml simulates the extracted
+       core in every bench that includes it.
+     - signoff run signoff/shelt_core.toml; every bench of shelt.toml
+     - run

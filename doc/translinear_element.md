@@ -11,7 +11,7 @@ Two kinds are used. They differ in follower density, so their VEB differ by abou
 | Kind | Used in | Output device | Follower | Extra |
 |------|---------|---------------|----------|-------|
 | log (shelt_te) | compressor, 4 expander elements, feedback element | 40u/1u in 20 fingers | 40u/1u at 4 IU | replica finger, predistortion mirror x16, level shift 6 IU x 22 kohm, power-down switches |
-| integrator (shelt_te_int) | input and level-shift elements of both integrators (the precharge replica copies its sizes) | 20u/1u in 10 fingers | 4u/8u at IU | none |
+| integrator (shelt_te_int) | input and level-shift elements of both integrators (the precharge replica copies its sizes) | 20u/1u in 10 fingers | 3u/12u at IU | none |
 
 The log kind spans 200 nA to 50 uA and leaves weak inversion above a few microamperes. One finger of its output device (1/20) is a replica whose current, mirrored 16 times, is added to the follower's current. The follower's VGS then rises with the output current and lifts the output device's VSG faster than VEB, which is the predistortion of the published element, made with a mirrored copy of the element's own current. The replica's source is on VDD rather than on E, so E and C carry the same current. This kind is only used with E on VDD.
 
@@ -33,10 +33,10 @@ E and C currents agree within 0.25 % for the log kind and within 0.001 % for the
 
 The levels are held with VDD emitters and two kinds of element, not with an emitter rail. The log kind's VEB at 50 uA is 0.49 V at the slow corner, so X stays near 1.08 - 0.49 = 0.59 V, above the 0.55 V that the common gate needs, and the emitter rail is not needed.
 
-The capacitor nodes sit at VDD - VEB,log(IIN/2) + VEB,int(IU). With the log kind at 0.19 V or more at 100 nA (fast corner) and the integrator kind within 0.06 V of zero at IU, they stay about 0.2 V below VDD, above the 0.15 V that the charge sources need. The dc bench prints these margins at every input current.
+The capacitor nodes sit at VDD - VEB,log(IIN/2) + VEB,int(IU). With the log kind at 0.19 V or more at 100 nA (fast corner) and the integrator kind between about -0.08 V (fast) and 0 V (slow) at IU, since its follower was made 3u/12u to give the charge sources more room, they stay 0.26 V or more below VDD, above the 0.15 V that the charge sources need. The dc bench prints these margins at every input current.
 
 The level shifts between the integrators are integrator-kind elements connected as active diodes (a PMOS follower from C to B), because the integrator kind's VEB is near zero and a plain diode would leave its output device without drain voltage.
 
 ## 4 Layout note on the isolated p-well
 
-Every element's follower is an NMOS with its bulk on its source, which needs the kit's isolated p-well (a p-well inside an n-type isolation ring over the buried n-layer). In the drawn core each follower needs its own isolated well, tied to its source, with the isolation ring tied to VDD. Magic's extraction of the kit may not recognise a separately tied p-well and may merge it with the substrate, which would make LVS of the core fail (risk R6 of the plan). A one-element layout must be extracted through `signoff extract` before the core is drawn. The schematic does not yet model the well-to-isolation capacitance on the follower's source, which is estimated at 5 fF in the element's wire load.
+Every element's follower is an NMOS with its bulk on its source, which needs the kit's isolated p-well (a p-well inside an n-type isolation ring over the buried n-layer), tied to its source, with the isolation ring on VDD. Magic's extraction of the kit takes the substrate as p-well outside the isolation, so such a well is a node of its own. Both element kinds were drawn alone first (layout/shelt_te.tcl, layout/shelt_te_int.tcl) and extracted with `signoff extract`: the follower's bulk extracts as its own source and LVS matches; with the buried layer removed, LVS fails with the source shorted to VSS, as it must. The drawn core (layout/shelt_core.tcl) places the element cells as they are, and its configuration (signoff/shelt_core.toml) checks them again with the core.

@@ -1,0 +1,15 @@
+# Operating points that depended on a nodeset
+
+## Failure
+
+At the slow corner 3 of 16 mismatch samples of the dc bench reported the state in which the feedback current exceeds the input (91 %, 219 % and 9135 %), and the benches reached the working state only with a .nodeset on X, V1, V2, B2 and B3. A later 16-sample run gave one such sample (99.7 % at 30 uA, SENSE 155 mV off).
+
+## Cause
+
+The sample was rerun by hand. Its operating point at 30 uA failed in Newton's method, gmin stepping and source stepping, and ngspice fell back to a transient operating point that ended on a point that is no solution. A transient of 20 us from that point reached the working state (X 0.680 V, SENSE 0.409 V). The state with the compressor starved is not stable: with X at VDD the first integrator's input element turns off, its state charges up at IU / C, and the expander and feedback elements turn off behind it.
+
+## Fix
+
+- The dc bench sweeps ISRC in 100 nA steps from 100 nA to 50 uA, so each point starts from its neighbour's solution, and reads the eight currents from the sweep. It carries no nodeset. All 16 samples at the slow corner landed in the working state, and the bench's CPU time fell from about 11 to about 1.5 minutes a corner.
+- The latch bench (benches/latch.sp) starts the whole circuit from the starved state, with X at VDD, both states 0.6 V below VDD and the expander input 0.7 V below VDD (so the feedback element is hard on), and reads the output 15 us later at 200 nA, 1 uA and 50 uA. The project row latch_recovery holds it within the 15 % of the DC transfer limit at every corner. At slow and 1 uA the output reaches its final value about 3.5 us after the start.
+- The core bench (core_dc) still takes single operating points. With the drawn core's extracted netlist they failed at the slow corner in the same way, so its gain there must be read with care; the extracted core's gain from a sweep agrees with the schematic's within 0.1 %.
