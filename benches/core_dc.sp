@@ -13,18 +13,25 @@ XREF  rref 0 vdd shelt_load
 
 .control
 set num_threads=1
-let rload = 0
+
+* One sweep in 100 nA steps, so each point starts from its neighbour's
+* solution; single operating points failed at the slow corner on the
+* extracted core.
+dc IIN 100n 50u 100n
+if length(v(out)) <> 500
+  echo "dc sweep incomplete"
+  quit 1
+end
+let rload = v(rref) / 100u
 foreach iin 200n 1u 10u 50u
-  alter IIN dc = $iin
-  op
-  let rload = v(rref) / 100u
-  let gain = v(out) / rload / $iin
+  let k = floor($iin / 100n - 0.5)
+  let gain = v(out)[k] / rload[k] / $iin
   let gain_err = 100 * abs(gain / 2 - 1)
-  let x_v = v(x)
-  let v1_headroom = v(vdd) - v(v1)
-  let v2_headroom = v(vdd) - v(v2)
-  let out_v = v(out)
-  let idd = -i(Vdd) * 1e6
+  let x_v = v(x)[k]
+  let v1_headroom = v(vdd)[k] - v(v1)[k]
+  let v2_headroom = v(vdd)[k] - v(v2)[k]
+  let out_v = v(out)[k]
+  let idd = -i(Vdd)[k] * 1e6
   echo "gain_$iin = $&gain"
   echo "gain_err_pct = $&gain_err"
   echo "x_v = $&x_v"

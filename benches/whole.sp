@@ -47,5 +47,9 @@ echo "ready_us = $&ready_us"
 echo "settle_err_pct = $&settle"
 echo "iout_final_ua = $&final_ua"
 wrdata whole_iout.dat iout
+
+* bias lines of the core and the replica, for their settling times
+set wr_vecnames
+wrdata whole_lines.dat v(xdut.xcore.nb) v(xdut.xcore.pb) v(xdut.xcore.ns) v(xdut.xcore.nc) v(xdut.xpre.pbp)
 .endc
 .end

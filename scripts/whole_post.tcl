@@ -3,9 +3,14 @@
 # ---------------------------------------------------------------------------
 # Usage: tclsh scripts/whole_post.tcl DIR
 # Fits the 100 kHz tone in DIR/whole_iout.dat over the last three periods
-# and compares its amplitude with twice the 5 uA input tone.
+# and compares its amplitude with twice the 5 uA input tone. Reads the bias
+# lines in DIR/whole_lines.dat (wr_vecnames, v(NAME) columns) and prints
+# NAME_settle_us, the time from PD falling until each line stays within 2 %
+# of its value at the end of the run.
 
 source [file join [file dirname [file normalize [info script]]] sinefit.tcl]
+source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
+source [file join [file dirname [file normalize [info script]]] transient.tcl]
 
 namespace eval whole_post {}
 
@@ -14,6 +19,24 @@ proc whole_post::gain_error {amplitude} {
         error "bad amplitude $amplitude"
     }
     return [expr {100.0 * abs($amplitude / (2 * 5e-6) - 1)}]
+}
+
+# Settling time of every line column of a named table after start; the
+# first column is the time scale. Returns a list of short name and seconds.
+proc whole_post::line_settling {table start band} {
+    set names [dict keys $table]
+    if {[llength $names] < 2} {
+        error "no line columns"
+    }
+    set times [dict get $table [lindex $names 0]]
+    set result {}
+    foreach name [lrange $names 1 end] {
+        if {![regexp {^v\((?:.*\.)?([a-z0-9_]+)\)$} $name -> short]} {
+            error "column $name is not a node voltage"
+        }
+        lappend result $short [transient::settle_time $times [dict get $table $name] $start $band]
+    }
+    return $result
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "whole_post.tcl"} {
@@ -25,10 +48,15 @@ if {[info exists argv0] && [file tail $argv0] eq "whole_post.tcl"} {
         set samples [sinefit::read_samples [file join [lindex $argv 0] whole_iout.dat] 1]
         lassign [sinefit::fit $samples 1e5 24e-6 54e-6] amplitude offset
         set error_pct [whole_post::gain_error $amplitude]
+        set lines [whole_post::line_settling \
+            [wrdata::named [file join [lindex $argv 0] whole_lines.dat]] 3e-6 0.02]
     } message]} {
         puts stderr "whole_post: $message"
         exit 1
     }
     puts "tone_ua = [expr {$amplitude * 1e6}]"
     puts "gain_err_pct = $error_pct"
+    foreach {name seconds} $lines {
+        puts "${name}_settle_us = [expr {$seconds * 1e6}]"
+    }
 }
