@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts ac_post.tcl]
 source [file join $root tests check.tcl]
+source [file join $root tests tables.tcl]
 set cases [file join $root tests cases]
 
 # cutoff spread, worst first and last
@@ -25,18 +26,11 @@ check "no peak is zero"    [expr {[ac_post::worst_peak {a 0.0 b 0.0}] eq {a 0.0}
 fails "no peaks"           {ac_post::worst_peak {}} "need name and peaking pairs, have 0 items"
 fails "garbage peak"       {ac_post::worst_peak {a 1.0 b x}} "bad peaking x for b"
 
-# tables as benches/ac.sp writes them: gain / (1 - x^2 + j x / Q), x = f / f0,
-# 50 points a decade from 10 kHz to 30 MHz
+# a table as benches/ac.sp writes it, half the gain of second_order
 proc table {name f0 q} {
     set text ""
-    set count [expr {int(round(50 * log10(3e7 / 1e4)))}]
-    for {set k 0} {$k <= $count} {incr k} {
-        set freq [expr {1e4 * pow(10.0, $k / 50.0)}]
-        set x [expr {$freq / $f0}]
-        set dre [expr {1 - $x * $x}]
-        set dim [expr {$x / $q}]
-        set d2 [expr {$dre * $dre + $dim * $dim}]
-        append text [format "%.10e %.10e %.10e\n" $freq [expr {0.5 * $dre / $d2}] [expr {-0.5 * $dim / $d2}]]
+    foreach row [second_order $f0 $q 0.5] {
+        append text [format "%.10e %.10e %.10e\n" {*}$row]
     }
     return [scratch $name [string trimright $text]]
 }

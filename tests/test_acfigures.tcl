@@ -5,6 +5,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts acfigures.tcl]
 
 source [file join $root tests check.tcl]
+source [file join $root tests tables.tcl]
 
 # complex response of gain / prod(1 + j f / pole) at log-spaced frequencies
 proc response {gain poles {start 1e2} {stop 1e9}} {
@@ -130,26 +131,12 @@ fails "above one at the top"     {acfigures::phase_margin [response 1e9 {1e3}]} 
 # ---------------------------------------------------------------------------
 # Peaking and attenuation
 # ---------------------------------------------------------------------------
-# gain / (1 - x^2 + j x / Q), x = f / f0, 50 points a decade from 10 kHz to
-# 30 MHz as the ac bench sweeps. Known answers: peaking 20 log10(Q /
-# sqrt(1 - 1/(4 Q^2))) above Q = 1/sqrt(2), none below; cutoff and the fall
-# at twice the cutoff from |H|^2 = 1 / ((1 - x^2)^2 + (x/Q)^2):
+# Tables from second_order (tests/tables.tcl). Known answers: peaking
+# 20 log10(Q / sqrt(1 - 1/(4 Q^2))) above Q = 1/sqrt(2), none below; cutoff
+# and the fall at twice the cutoff from |H|^2 = 1 / ((1 - x^2)^2 + (x/Q)^2):
 #   Q = 0.7071  fc = 1.0000 f0   fall 12.304 dB   peaking 0
 #   Q = 1       fc = 1.2720 f0   fall 15.613 dB   peaking 1.2494 dB
 #   Q = 2       fc = 1.4845 f0   fall 18.013 dB   peaking 6.3009 dB
-proc second_order {f0 q {gain 1.0}} {
-    set rows {}
-    set count [expr {int(round(50 * log10(3e7 / 1e4)))}]
-    for {set k 0} {$k <= $count} {incr k} {
-        set freq [expr {1e4 * pow(10.0, $k / 50.0)}]
-        set x [expr {$freq / $f0}]
-        set dre [expr {1 - $x * $x}]
-        set dim [expr {$x / $q}]
-        set d2 [expr {$dre * $dre + $dim * $dim}]
-        lappend rows [list $freq [expr {$gain * $dre / $d2}] [expr {-$gain * $dim / $d2}]]
-    }
-    return $rows
-}
 
 set known {0.70710678 1.0 12.30449 0.0   1.0 1.27202 15.61297 1.24939   2.0 1.48451 18.01261 6.30089}
 foreach {q ratio fall peaking} $known {

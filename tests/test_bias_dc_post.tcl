@@ -4,17 +4,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts bias_dc_post.tcl]
 source [file join $root tests check.tcl]
-
-proc table_text {header rows} {
-    set text " [join $header { }]\n"
-    foreach row $rows {
-        foreach value $row {
-            append text [format " %.9e" $value]
-        }
-        append text \n
-    }
-    return $text
-}
+source [file join $root tests tables.tcl]
 
 check "span in percent"      [expr {[format %.3f [bias_dc_post::span_percent {1.49 1.50 1.52} 1.5]] == 2.0}]
 check "span, reference negative" [expr {[format %.3f [bias_dc_post::span_percent {1.52 1.49} -1.5]] == 2.0}]

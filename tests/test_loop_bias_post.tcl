@@ -4,18 +4,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts loop_bias_post.tcl]
 source [file join $root tests check.tcl]
+source [file join $root tests tables.tcl]
 set cases [file join $root tests cases]
-
-proc table_text {header rows} {
-    set text " [join $header { }]\n"
-    foreach row $rows {
-        foreach value $row {
-            append text [format " %.12e" $value]
-        }
-        append text \n
-    }
-    return $text
-}
 
 proc mul {a b} { return [acfigures::complex_mul $a $b] }
 proc div {a b} { return [acfigures::complex_div $a $b] }

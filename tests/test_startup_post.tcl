@@ -4,18 +4,8 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts startup_post.tcl]
 source [file join $root tests check.tcl]
+source [file join $root tests tables.tcl]
 set cases [file join $root tests cases]
-
-proc table_text {header rows} {
-    set text " [join $header { }]\n"
-    foreach row $rows {
-        foreach value $row {
-            append text [format " %.9e" $value]
-        }
-        append text \n
-    }
-    return $text
-}
 
 # BIAS_EN ramps from 100 ns to 120 ns. IB_CORE rises as final (1 - exp(-t/tau))
 # from the 50% point at 110 ns, so it settles within 2% after tau ln(50).
