@@ -189,10 +189,10 @@ and the rows still unmet in signoff/pending.
      - Lines made from several units of IU (NB 2, PB 8, NS and NC 2), the
        replica's PBP from 4 and kept biased, the bias phase 24 cycles; the
        line filters are shorted in the bias phase and the precharge
-       (doc/failures/wakeup_settle.md). Each line's level against its
-       final value was read from saved waveforms, not printed as a bench
-       figure.
-     - whole bench; wakeup_200n and wakeup_50u
+       (doc/failures/wakeup_settle.md). The whole bench prints each
+       line's settling time after PD falls; at slow and fast NS settles
+       0.2 to 0.5 us after the bias phase ends.
+     - whole bench (NAME_settle_us); wakeup_200n and wakeup_50u
      - run; wakeup rows open
    * - FC2
      - The nominal DC error uses the whole budget before mismatch (15 % at
