@@ -22,6 +22,8 @@ XMPB  PBP PBP VDD VDD sg13_lv_pmos w=48u ng=6 l=4u ad=16p as=16p pd=98u ps=98u
 * ---------------------------------------------------------------------------
 * Replica at 8 IU
 * ---------------------------------------------------------------------------
+* 1.6 % wide, as the integrators' net charge is: their charge units are
+* widened to balance the input element's drain against the level shift's
 XMS   REP PBP VDD VDD sg13_lv_pmos w=195u ng=24 l=8u ad=65p as=65p pd=390u ps=390u
 * one integrator-kind element with eight output devices on one follower:
 * each output device and the follower run at the density of the integrator
