@@ -24,7 +24,6 @@ vpre    ib_pre   0        0.45
 xconv   ib_conv  ib_conv  0 0 sg13_lv_nmos w=2u l=2u ad=0.68p as=0.68p pd=4.68u ps=4.68u
 cvset   vset     0        10f
 
-.nodeset v(loop)=0.25
 
 * ---------------------------------------------------------------------------
 * Runs

@@ -17,12 +17,6 @@ CSRC  sense 0   2p
 COUT  out  0    1p
 XDUT  vdd  0    sense out pd clk ready shelt
 
-* The beta multiplier also has its zero-current solution, which its start-up
-* circuit leaves at every enable (startup bench) but a static analysis with
-* BIAS_EN held high can land on; this guess steers the bias block past it.
-.nodeset v(xdut.loop)=0.25
-
-
 * reference copy of the load, to turn OUT back into a current
 IREF  0    rref 100u
 XREF  rref 0    vdd shelt_load

@@ -24,11 +24,6 @@ XREF  rref 0    vdd shelt_load
 * Start state: X at VDD, so the compressor carries nothing, both states
 * low and the expander input pulled down, so the feedback element is hard
 * on. The operating point is solved with these nodes held, then released.
-* The beta multiplier also has its zero-current solution, which its start-up
-* circuit leaves at every enable (startup bench) but a static analysis with
-* BIAS_EN held high can land on; this guess steers the bias block past it.
-.nodeset v(xdut.loop)=0.25
-
 .ic v(xdut.x)={vdd} v(xdut.v1)={vdd-0.6} v(xdut.v2)={vdd-0.6} v(xdut.b2)={vdd-0.7} v(xdut.b3)={vdd-0.7}
 
 .control

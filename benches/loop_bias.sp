@@ -32,10 +32,8 @@ cvset   vset     0        10f
 vinj    loopb    loopa    dc 0 ac 1
 iinj    0        loopa    dc 0 ac 0
 
-* The beta multiplier also has a zero-current solution. The nodeset steers
-* the operating point to the running state, and scripts/loop_bias_post.tcl refuses a
-* result taken in the other one.
-.nodeset v(loopa)=0.25 v(loopb)=0.25
+* scripts/loop_bias_post.tcl refuses a result taken with the core current
+* missing.
 
 * ---------------------------------------------------------------------------
 * Run

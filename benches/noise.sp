@@ -14,11 +14,6 @@ CSRC  sense 0   2p
 COUT  out  0    1p
 XDUT  vdd  0    sense out pd clk ready shelt
 
-* The beta multiplier also has its zero-current solution, which its start-up
-* circuit leaves at every enable (startup bench) but a static analysis with
-* BIAS_EN held high can land on; this guess steers the bias block past it.
-.nodeset v(xdut.loop)=0.25
-
 * Newton's first guess near the working state of the core; the latch bench
 * shows that the core has no other stable state to be steered away from.
 .nodeset v(xdut.x)={vdd-0.35} v(xdut.v1)={vdd-0.3} v(xdut.v2)={vdd-0.3} v(xdut.b2)={vdd-0.35} v(xdut.b3)={vdd-0.35}

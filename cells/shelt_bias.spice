@@ -45,11 +45,14 @@ XMN2   LOOPA  LOOPA  VSS    VSS   sg13_lv_nmos w=10u  l=5u    ng=2  ad=2p    as=
 * Cascode bias
 * ---------------------------------------------------------------------------
 * VCP = VDD - VSG(unit) - VSG(cascode), so every mirror unit under a cascode
-* sits at the VSD of XMP1 and copies it exactly. Both stacks run at IU/4.
+* sits at the VSD of XMP1 and copies it exactly. The VCP stack runs at IU/2
+* because it slews the output cascode gates when the kick ends, which set
+* the start-up time at the slow corner (1.46 us at IU/4). The VCN stack
+* runs at IU/4.
 
-XMPB1  VB1    VB1    VDD    VDD   sg13_lv_pmos w=25u  l=1.25u ng=5  ad=5p    as=5p    pd=27.5u ps=27.5u $ unit density
-XMPB2  VCP    VCP    VB1    VB1   sg13_lv_pmos w=10u  l=0.5u  ng=2  ad=2p    as=2p    pd=11u   ps=11u   $ cascode density
-XMNB1  VCP    LOOPA  VSS    VSS   sg13_lv_nmos w=2.5u l=5u    ng=1  ad=0.85p as=0.85p pd=5.7u  ps=5.7u  $ XMN2 / 4
+XMPB1  VB1    VB1    VDD    VDD   sg13_lv_pmos w=50u  l=1.25u ng=10 ad=10p   as=10p   pd=55u   ps=55u   $ unit density
+XMPB2  VCP    VCP    VB1    VB1   sg13_lv_pmos w=20u  l=0.5u  ng=4  ad=4p    as=4p    pd=22u   ps=22u   $ cascode density
+XMNB1  VCP    LOOPA  VSS    VSS   sg13_lv_nmos w=5u   l=5u    ng=1  ad=1.7p  as=1.7p  pd=10.7u ps=10.7u $ XMN2 / 2
 XMPB3  VCN    G      VDD    VDD   sg13_lv_pmos w=25u  l=1.25u ng=5  ad=5p    as=5p    pd=27.5u ps=27.5u $ unit / 4
 XMNB3  VCN    VCN    VB2    VSS   sg13_lv_nmos w=1.25u l=1u   ng=1  ad=0.43p as=0.43p pd=3.2u  ps=3.2u  $ XMNC1 density
 XMNB2  VB2    VB2    VSS    VSS   sg13_lv_nmos w=2.5u l=5u    ng=1  ad=0.85p as=0.85p pd=5.7u  ps=5.7u  $ XMN2 density
@@ -59,10 +62,18 @@ XMNB2  VB2    VB2    VSS    VSS   sg13_lv_nmos w=2.5u l=5u    ng=1  ad=0.85p as=
 * ---------------------------------------------------------------------------
 * SU is charged to VDD while BIAS_EN is low. At the rising edge XMSU pulls G
 * down and XMSV pulls VCP down until the core current, copied by XMSD,
-* discharges SU. Nothing conducts once SU is low. XMSD returns to XS rather
-* than VSS so that its leakage is cut by XMSE in power-down.
+* discharges SU. XMSD returns to XS rather than VSS so that its leakage is
+* cut by XMSE in power-down.
+*
+* XMPW1 to XMPW4 hold SU up whenever the core current is missing, so the
+* zero-current state is no solution at DC. Their current is a few percent
+* of the copy in XMSD, which then holds SU within a few mV of VSS.
 
 XMPS   SU     BIAS_EN VDD   VDD   sg13_lv_pmos w=0.5u l=0.5u  ng=1  ad=0.17p as=0.17p pd=1.7u  ps=1.7u
+XMPW1  SW1    VSS    VDD    VDD   sg13_lv_pmos w=0.5u l=50u   ng=1  ad=0.17p as=0.17p pd=1.7u  ps=1.7u  $ standing pull-up, 0.5/200 in all
+XMPW2  SW2    VSS    SW1    VDD   sg13_lv_pmos w=0.5u l=50u   ng=1  ad=0.17p as=0.17p pd=1.7u  ps=1.7u
+XMPW3  SW3    VSS    SW2    VDD   sg13_lv_pmos w=0.5u l=50u   ng=1  ad=0.17p as=0.17p pd=1.7u  ps=1.7u
+XMPW4  SU     VSS    SW3    VDD   sg13_lv_pmos w=0.5u l=50u   ng=1  ad=0.17p as=0.17p pd=1.7u  ps=1.7u
 XCSU   SU     VSS                 cap_cmim w=8u l=8u                                                    $ holds the kick against gate coupling
 XMSU   G      SU     XS     VSS   sg13_lv_nmos w=1u   l=2u    ng=1  ad=0.34p as=0.34p pd=2.7u  ps=2.7u  $ about 3x the weakest kick that starts
 XMSV   VCP    SU     XS     VSS   sg13_lv_nmos w=0.5u l=4u    ng=1  ad=0.17p as=0.17p pd=1.7u  ps=1.7u  $ opens the cascodes during the kick
