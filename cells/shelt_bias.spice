@@ -104,28 +104,26 @@ XMOC3  IB_CONV VCO   O3     O3    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=
 * ---------------------------------------------------------------------------
 * VSET
 * ---------------------------------------------------------------------------
-* VSET = VGS(XMNV) RC / (RA + RC) + IU RA RC / (RA + RC). The weights make
-* the slow and fast corners equal, which leaves a positive slope of about
-* 0.5 mV/K at the typical corner.
+* VSET = VEB(XQV) RC / (RA + RC) + IU RA RC / (RA + RC), a divided bandgap.
+* The falling term is a substrate PNP rather than an NMOS gate-source voltage
+* because VEB spreads by a few mV over the corners, where VGS follows the
+* threshold voltage by 80 to 95 mV at any inversion level. RA and RC are set
+* for 0.4015 V at 40 C and equal values at 0 and 85 C at the typical corner.
+*
+* XMVE has no cascode because VE sits near 0.7 V, above what VCO allows. RA
+* takes most of IU from VE when cold, which leaves XQV about 0.2 uA at 0 C.
 
-XMV    OV     G      VDD    VDD   sg13_lv_pmos w=100u l=1.25u ng=20 ad=20p   as=20p   pd=110u  ps=110u  $ IU
+XMV    OV     G      VDD    VDD   sg13_lv_pmos w=100u l=1.25u ng=20 ad=20p   as=20p   pd=110u  ps=110u  $ IU into VSET
 XMVC   VSET   VCO    OV     OV    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=8p    pd=44u   ps=44u
-XMNV   VD     VD     VSS    VSS   sg13_lv_nmos w=10u  l=1u    ng=2  ad=2p    as=2p    pd=11u   ps=11u   $ weak inversion near 0.5 uA
-XRA1   VSET   RA1    VSS          rppd w=0.5u l=104u b=0                                                $ RA 268 kohm
-XRA2   RA1    RA2    VSS          rppd w=0.5u l=104u b=0
-XRA3   RA2    RA3    VSS          rppd w=0.5u l=104u b=0
-XRA4   RA3    RA4    VSS          rppd w=0.5u l=104u b=0
-XRA5   RA4    VD     VSS          rppd w=0.5u l=104u b=0
-XRC1   VSET   RC1    VSS          rppd w=0.5u l=110u b=0                                                $ RC 566 kohm
-XRC2   RC1    RC2    VSS          rppd w=0.5u l=110u b=0
-XRC3   RC2    RC3    VSS          rppd w=0.5u l=110u b=0
-XRC4   RC3    RC4    VSS          rppd w=0.5u l=110u b=0
-XRC5   RC4    RC5    VSS          rppd w=0.5u l=110u b=0
-XRC6   RC5    RC6    VSS          rppd w=0.5u l=110u b=0
-XRC7   RC6    RC7    VSS          rppd w=0.5u l=110u b=0
-XRC8   RC7    RC8    VSS          rppd w=0.5u l=110u b=0
-XRC9   RC8    RC9    VSS          rppd w=0.5u l=110u b=0
-XRC10  RC9    VSS    VSS          rppd w=0.5u l=110u b=0
+XMVE   VE     G      VDD    VDD   sg13_lv_pmos w=100u l=1.25u ng=20 ad=20p   as=20p   pd=110u  ps=110u  $ IU into VE
+XQV    VSS    VSS    VE           pnpMPA a=20p p=24u ac=54.17p pc=32.6u                                 $ emitter 2 x 10 um
+XRA1   VE     RA1    VSS          rppd w=0.5u l=119.2u b=0                                              $ RA 243 kohm
+XRA2   RA1    RA2    VSS          rppd w=0.5u l=119.2u b=0
+XRA3   RA2    RA3    VSS          rppd w=0.5u l=119.2u b=0
+XRA4   RA3    VSET   VSS          rppd w=0.5u l=119.2u b=0
+XRC1   VSET   RC1    VSS          rppd w=0.5u l=103u   b=0                                              $ RC 157 kohm
+XRC2   RC1    RC2    VSS          rppd w=0.5u l=103u   b=0
+XRC3   RC2    VSS    VSS          rppd w=0.5u l=103u   b=0
 XCV    VSET   VSS                 cap_cmim w=12u l=12u                                                  $ about 0.2 pF, filters resistor noise
 
 * ---------------------------------------------------------------------------
