@@ -2,13 +2,13 @@
 
 ## 1 Failure
 
-VSET is the sum of a divided NMOS gate-source voltage in weak inversion and IU through rppd. Weighted for zero slope at 40 C at the typical corner, the gate-source voltage is not divided at all (RC removed, RA = 26 kohm), and VSET then reads 0.401 V at the typical corner, 0.440 V at slow and 0.368 V at fast on the schematic. That is a spread of 72 mV against the 15 mV allowed.
+VSET was then the sum of a divided NMOS gate-source voltage in weak inversion and IU through rppd. Weighted for zero slope at 40 C at the typical corner, the gate-source voltage is not divided at all (RC removed, RA = 26 kohm), and VSET then reads 0.401 V at the typical corner, 0.440 V at slow and 0.368 V at fast on the schematic. That is a spread of 72 mV against the 15 mV allowed.
 
 ## 2 Cause
 
 The corners tie the process to the temperature (ss at 0 C, ff at 85 C). The gate-source voltage moves by about 0.13 V between the slow and fast corners, mostly from the threshold voltage, and any weight that cancels the temperature slope passes that process spread on to VSET.
 
-## 3 Fix adopted
+## 3 Fix adopted at the time
 
 The weights were chosen instead to make VSET equal at the slow and fast corners, with RA = 268 kohm and RC = 566 kohm. The table below gives the result from the bias_dc bench on the schematic.
 
@@ -20,6 +20,6 @@ The weights were chosen instead to make VSET equal at the slow and fast corners,
 
 The spread over the three corners is 11 mV. The zero slope at 40 C is not met.
 
-## 4 Open risk
+## 4 Outcome
 
-The specification holds over 0 to 85 C at every process, not only at the three corners. At ss and 85 C VSET reaches 0.450 V, and at ff and 0 C it falls to 0.361 V, which alone takes the sense node outside its 25 mV window. A reference whose falling term does not follow the threshold voltage is needed to close this, for example a difference of NMOS and PMOS gate-source voltages or a trim.
+The specification holds over 0 to 85 C at every process, not only at the three corners. The crossed corners showed the risk that this weighting left open: VSET reached 0.456 V at ss and 85 C and fell to 0.356 V at ff and 0 C. The falling term is now the emitter-base voltage of a substrate PNP, whose spread over the corners is a few mV, and RA and RC were changed to 243 and 157 kohm. The note "Bias: VSET left its window at the crossed corners" gives the design and its figures.
