@@ -110,8 +110,9 @@ XMOC3  IB_CONV VCO   O3     O3    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=
 * threshold voltage by 80 to 95 mV at any inversion level. RA and RC are set
 * for 0.4015 V at 40 C and equal values at 0 and 85 C at the typical corner.
 *
-* XMVE has no cascode because VE sits near 0.7 V, above what VCO allows. RA
-* takes most of IU from VE when cold, which leaves XQV about 0.2 uA at 0 C.
+* XMVE has no cascode because VE (0.57 to 0.69 V) sits above what VCO
+* allows. RA takes most of IU from VE when cold, which leaves XQV about
+* 0.2 uA at 0 C.
 
 XMV    OV     G      VDD    VDD   sg13_lv_pmos w=100u l=1.25u ng=20 ad=20p   as=20p   pd=110u  ps=110u  $ IU into VSET
 XMVC   VSET   VCO    OV     OV    sg13_lv_pmos w=40u  l=0.5u  ng=8  ad=8p    as=8p    pd=44u   ps=44u

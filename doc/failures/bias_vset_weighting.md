@@ -22,4 +22,4 @@ The spread over the three corners is 11 mV. The zero slope at 40 C is not met.
 
 ## 4 Outcome
 
-The specification holds over 0 to 85 C at every process, not only at the three corners. The crossed corners showed the risk that this weighting left open: VSET reached 0.456 V at ss and 85 C and fell to 0.356 V at ff and 0 C. The falling term is now the emitter-base voltage of a substrate PNP, whose spread over the corners is a few mV, and RA and RC were changed to 243 and 157 kohm. The note "Bias: VSET left its window at the crossed corners" gives the design and its figures.
+The specification holds over 0 to 85 C at every process, not only at the three corners. The crossed corners showed the risk that this weighting left open. VSET reached 0.456 V at ss and 85 C and fell to 0.356 V at ff and 0 C. The falling term is now the emitter-base voltage of a substrate PNP, whose spread over the corners is a few mV, and RA and RC were changed to 243 and 157 kohm. The note "Bias: VSET left its window at the crossed corners" gives the design and its figures.
