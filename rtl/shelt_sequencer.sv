@@ -23,8 +23,8 @@ module shelt_sequencer (
 
   // Cycles per state
   localparam int BIAS_CYCLES      = 24;
-  localparam int PRECHARGE_CYCLES = 8;
-  localparam int SETTLE_CYCLES    = 10;
+  localparam int PRECHARGE_CYCLES = 15;
+  localparam int SETTLE_CYCLES    = 6;
 
   logic       pd_n;
   logic       sync_first;

@@ -8,10 +8,10 @@ module shelt_sequencer_tb;
   // Sequence
   localparam int SYNC_CYCLES      = 2;
   localparam int BIAS_CYCLES      = 24;
-  localparam int PRECHARGE_CYCLES = 8;
-  localparam int SETTLE_CYCLES    = 10;
+  localparam int PRECHARGE_CYCLES = 15;
+  localparam int SETTLE_CYCLES    = 6;
   localparam int PERIOD_NS        = 100;
-  localparam int READY_NS         = 4400;
+  localparam int READY_NS         = (SYNC_CYCLES + BIAS_CYCLES + PRECHARGE_CYCLES + SETTLE_CYCLES) * PERIOD_NS;
 
   // Run length
   localparam int SEED           = 1;
