@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The sequencer releases the analog blocks one after another when PD falls, counting cycles of the 10 MHz clock. The release of PD passes through two flip-flops, which form the SYNC state. A state register and a 4-bit cycle counter then step through BIAS, PRECHARGE and SETTLE into READY. PD resets every flip-flop asynchronously, so asserting it returns the sequencer to OFF at once with every output low.
+The sequencer releases the analog blocks one after another when PD falls, counting cycles of the 10 MHz clock. The release of PD passes through two flip-flops, which form the SYNC state. A state register and a 5-bit cycle counter then step through BIAS, PRECHARGE and SETTLE into READY. PD resets every flip-flop asynchronously, so asserting it returns the sequencer to OFF at once with every output low.
 
 The state register and the counter are clocked through the kit clock gate sg13g2_lgcp_1. Its enable is high when the synchroniser has released or the state is not OFF, so in OFF only the two synchroniser flip-flops and the clock gate see the clock. The RTL instantiates the kit cell, and Icarus compiles it from the kit's own Verilog model.
 
@@ -26,12 +26,12 @@ The states, their codes and their outputs are given in the table below. The code
 | OFF       | 000  |        | 0       | 0   | 0     | 1    |
 | SYNC      | 000  | 2      | 0       | 0   | 0     | 1    |
 | BIAS      | 001  | 24     | 1       | 0   | 0     | 1    |
-| PRECHARGE | 011  | 8      | 1       | 1   | 0     | 0    |
-| SETTLE    | 010  | 10     | 1       | 0   | 0     | 0    |
+| PRECHARGE | 011  | 15     | 1       | 1   | 0     | 0    |
+| SETTLE    | 010  | 6      | 1       | 0   | 0     | 0    |
 | READY     | 110  |        | 1       | 0   | 1     | 0    |
 | unused    | 100, 101, 111 | 1 | 0     | 0   | 0     | 1    |
 
-READY rises on the 45th rising clock edge after PD falls, 4.4 us to 4.5 us after the fall. The bias phase is 24 cycles long, because at the slow corner the bias block takes about 1.3 us to start and the core's bias lines about 0.8 us more to reach their levels.
+READY rises on the 48th rising clock edge after PD falls, 4.7 us to 4.8 us after the fall. The bias phase is 24 cycles long, because at the slow corner the bias block takes about 1.3 us to start and the core's bias lines about 0.8 us more to reach their levels. The precharge is 15 cycles long, because the level shifts leave their parking only once the replica has pulled the states down, which takes up to 0.9 us at the slow corner, and the loop must then settle while the replica still holds C1 and C2. The expander and the feedback element turn on within the precharge, so the replica follows X at its operating level and sets the operating state, as the failure note "Output far from final at READY" describes.
 
 ## 3 Views
 
@@ -57,7 +57,7 @@ The gate-level view is synthesised by Yosys onto the kit cells at the typical Li
 
 ## 4 Verification
 
-The Icarus testbench compares the outputs at every falling clock edge with a reference that counts the clock edges seen with PD low. It runs 600 PD pulses of random length from a fixed seed, including pulses and releases shorter than the synchroniser, PD asserted in every state and runs into READY. It also checks that the outputs are low 1 ns after PD rises, that READY rises 4.4 us to 4.5 us after PD falls, and that the gated clock does not run while PD is high. The reset test starts with every register unknown and PD high, and counts unknown outputs after two cycles. Each unused code is then deposited on the state register. A bench that misses part of its plan stops with an error and prints no figure.
+The Icarus testbench compares the outputs at every falling clock edge with a reference that counts the clock edges seen with PD low. It runs 600 PD pulses of random length from a fixed seed, including pulses and releases shorter than the synchroniser, PD asserted in every state and runs into READY. It also checks that the outputs are low 1 ns after PD rises, that READY rises 4.7 us to 4.8 us after PD falls, and that the gated clock does not run while PD is high. The reset test starts with every register unknown and PD high, and counts unknown outputs after two cycles. Each unused code is then deposited on the state register. A bench that misses part of its plan stops with an error and prints no figure.
 
 `make sequencer` also runs the bench against a reference whose BIAS phase is one cycle short, and fails unless the checker reports failures.
 

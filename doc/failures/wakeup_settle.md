@@ -36,6 +36,61 @@ Each line starts from a rail and carries 3 to 32 pF of gates, which one unit of 
 
 The noise of attempt 3 without filters was 9.2 nA at tt, because the bias block's noise then reached the core unfiltered; the filters brought it back to 3.6 nA.
 
+## Second round
+
+The design at the start of the second round (24 bias cycles, 8 precharge cycles, 10 settle cycles) missed the rows by the figures below, taken on the schematic with the sequencer in d_cosim. The 10 uA row at slow and the 200 nA rows at tt and slow are runs of this round, the rest are the figures recorded before it.
+
+| Input  | tt     | slow   | fast   |
+|--------|--------|--------|--------|
+| 10 uA  | 0.38 % | 2.15 % | 0.01 % |
+| 200 nA | 22.4 % | 38.2 % | 43.6 % |
+| 50 uA  | 0.74 % | 13.3 % | 0.08 % |
+
+Every node that feeds the states was saved in hand runs of the wakeup_200n and wakeup_50u decks (the signoff run folders with more nodes written and zero-volt sources in series with the conveyor, the compressor and the feedback element), and each was compared with its final value at every phase edge.
+
+### Level shifts still parked through the precharge
+
+At 50 uA and the slow corner the bias lines were within 0.7 mV of their final values at the start of the precharge (5.65 us), and IB_CORE, NB, PB and the replica's PBP within 0.3 mV at its end. The drains of both level shifts (CS) start the precharge at VDD and can only fall once the replica has pulled the states down, on one unit of IU into 1.2 pF. They reached their final 0.25 V at 6.6 us, 0.15 us after the precharge had ended, so B2 and B3 were still 70 and 85 mV above their final values at its end and the expander and the feedback element stayed off for the whole precharge. X then carried the whole input and sat 36 mV below its final level (620 against 657.5 mV), and the replica set V1 20 mV low. At READY the output was 12.7 uA above its final 94.8 uA (13.3 %).
+
+An earlier trial parked CS one follower VSG below VDD, so that it fell only by about VEB of the compressor. The shift recovered in half the time, but the error at READY did not fall (8 % against 6.6 % at 10 uA, debug run), because the precharge still ended before the feedback element was on. A level shift of three elements in parallel spoiled the DC gain (see the failure note on the core's systematic gain error).
+
+The replica follows X, so the states it sets are the operating state only when X carries the input less the feedback current. That happens once the level shifts have recovered and the feedback element is on while the replica still holds C1 and C2. A precharge of 14 cycles showed this. At 7.0 us, still within the precharge, X was 659.9 mV against 657.7 mV final and V1 673.1 against 676.4 mV, and the error at READY fell to 6.8 %.
+
+### Input node recovering from the supply ramp at 200 nA
+
+At 200 nA the sense node was not settled when PD fell. The supply ramp lifts it to 0.75 V while the conveyor is powered down, and it then falls on the input current into the 2 pF of the source at 0.1 V/us (525 mV at 3 us at tt, 498 mV at slow). After release the servo caught it only at 261 mV (6.2 us at tt) and then drew 0.6 to 0.8 uA out of X for about 0.4 us to recharge the source. That fell within the precharge. X went down to 849 mV (929 mV final), the replica set V1 and V2 63 mV low, and when the precharge ended the feedback element took more than the input. The compressor starved (X rose to 1.18 V) and the states recovered on IU into C1 and C2 only by 8.6 us, so the output was 0.387 uA against 0.497 uA at READY (22.4 %).
+
+Hand runs with a 14-cycle precharge show the share of the input node. With PD falling at 3 us the error was 1.28 % at tt and 3.92 % at slow, and with PD held until 8 us, so that the sense node had settled at its power-down level, it was 0.45 % and 0.57 %. At slow the sense node still drifts from 427 mV at READY to 410 mV at 16 us after a release at 3 us, and the output follows it, because the conveyor's servo runs on a current that scales with the input.
+
+## Second fix
+
+The precharge is 15 cycles and the settle phase 6, so READY comes 4.75 us after PD falls. The level shifts recover within the precharge at every corner, and the settle phase covers the release of the switches and of the line filters.
+
+## Attempts, second round
+
+Every run below is on the schematic with the d_cosim sequencer. Hand runs used the signoff run folders with more nodes saved.
+
+| Attempt | Change                                        | Run                          | Before | After  |
+|---------|-----------------------------------------------|------------------------------|--------|--------|
+| 5       | precharge 14, settle 4 cycles (READY 4.45 us) | hand, wakeup_50u, slow       | 13.3 % | 6.8 %  |
+| 5       | as above                                      | hand, wakeup_200n, tt / slow | 22.4 / 38.2 % | 1.28 / 3.92 % |
+| 6       | as 5, PD held until 8 us                      | hand, wakeup_200n, tt / slow | 1.28 / 3.92 % | 0.45 / 0.57 % |
+| 7       | precharge 17, settle 3 cycles (READY 4.65 us) | hand, wakeup_50u / wakeup_200n, slow | 6.8 / 3.92 % | 2.76 / 6.63 % |
+| 8       | precharge 12, settle 9 cycles (READY 4.75 us) | hand, whole / wakeup_50u, slow | 2.15 / 13.3 % | 5.91 / 4.59 % |
+| 9       | precharge 17, settle 4 cycles (READY 4.75 us) | hand, whole / wakeup_50u, slow | 2.15 / 13.3 % | 1.93 / 2.02 % |
+| 10      | precharge 15, settle 6 cycles (READY 4.75 us) | signoff sim, every corner    | see below | see below |
+
+The figures of attempt 10, the design as it stands, from `signoff sim` are given in the table below.
+
+| Row                 | tt     | slow   | fast   |
+|---------------------|--------|--------|--------|
+| wakeup_settle       | RESULT_WHOLE_TT | 3.43 % | RESULT_WHOLE_FAST |
+| wakeup_settle_200n  | 4.44 % | 0.30 % | 47.2 % |
+| wakeup_settle_50u   | 0.009 % | 1.56 % | 0.33 % |
+| wakeup_ready        | RESULT_READY_TT | 4.75 us | RESULT_READY_FAST |
+
 ## What is left
 
-At the slow corner the second level shift's drain (CS) is parked at VDD and must fall 0.8 V on its own sink current into 1.2 pF when the parking ends, which takes about 0.6 us of the 0.8 us precharge. Until then the expander stays off, X carries the whole input instead of half of it, and the replica sets the states about 15 mV low. A park level of one follower VSG below VDD (so CS falls only by about VEB of the compressor) made the shift recover in half the time but did not lower the error at READY (8 % against 6.6 % at 10 uA, debug run), and a level shift of three elements in parallel spoiled the DC gain (doc/failures/core_gain_systematic.md). At 200 nA the error is larger at every corner. The rows stay open in signoff/pending with their figures.
+At 10 uA and the slow corner the loop is still rising when the precharge ends, and at 50 uA and the slow corner the state of the second integrator settles 1.5 mV above the first (the level shift runs below the input element's current there), which the replica does not copy, so a longer precharge helps the first and a longer settle phase the second. No split of the 21 cycles after the bias phase met both (attempts 8 to 10). A faster recovery of the level shifts, for example a park level of CS nearer its operating level, would leave more of the precharge for the loop.
+
+At 200 nA the remaining error comes from the sense node, which the supply ramp leaves displaced and which the conveyor's servo brings back only slowly at low input. With PD held until the node has settled the rows were met at tt and slow (attempt 6). The 200 nA miss at the fast corner (47.2 %) has not been diagnosed. The rows that are still missed stay open in signoff/pending.
