@@ -63,7 +63,7 @@ The Icarus testbench compares the outputs at every falling clock edge with a ref
 
 ## 5 Results
 
-The results below come from the schematic. The gate-level view is simulated as the kit's transistor netlists of the cells with estimated wire loads, with a 10 MHz clock of 1 ns edges through 100 ohm, PD falling at 1 us and 50 fF on each output. The supply current with PD high is taken over six cycles before PD falls, and in READY over ten cycles.
+The results below come from the schematic. The ready_us rows were taken with the earlier sequence of 8 precharge and 10 settle cycles and have not been repeated. The whole-circuit bench gives 4.75 us at every corner with the present sequence. The gate-level view is simulated as the kit's transistor netlists of the cells with estimated wire loads, with a 10 MHz clock of 1 ns edges through 100 ohm, PD falling at 1 us and 50 fF on each output. The supply current with PD high is taken over six cycles before PD falls, and in READY over ten cycles.
 
 | Figure                        | View       | Typical | Fast    |
 |-------------------------------|------------|---------|---------|

@@ -84,10 +84,10 @@ The figures of attempt 10, the design as it stands, from `signoff sim` are given
 
 | Row                 | tt     | slow   | fast   |
 |---------------------|--------|--------|--------|
-| wakeup_settle       | RESULT_WHOLE_TT | 3.43 % | RESULT_WHOLE_FAST |
+| wakeup_settle       | 0.031 % | 3.43 % | 0.32 % |
 | wakeup_settle_200n  | 4.44 % | 0.30 % | 47.2 % |
 | wakeup_settle_50u   | 0.009 % | 1.56 % | 0.33 % |
-| wakeup_ready        | RESULT_READY_TT | 4.75 us | RESULT_READY_FAST |
+| wakeup_ready        | 4.75 us | 4.75 us | 4.75 us |
 
 ## What is left
 
