@@ -14,12 +14,16 @@ CSRC  sense 0   2p
 COUT  out  0    1p
 XDUT  vdd  0    sense out pd clk ready shelt
 
-* Newton's first guess near the working state of the core; the latch bench
-* shows that the core has no other stable state to be steered away from.
-.nodeset v(xdut.x)={vdd-0.35} v(xdut.v1)={vdd-0.3} v(xdut.v2)={vdd-0.3} v(xdut.b2)={vdd-0.35} v(xdut.b3)={vdd-0.35}
-
 .control
 set num_threads=1
+
+* operating point
+* Newton's method, then source stepping; where both fail (the extracted
+* core at the slow corner), the end of a 100 us transient from zero with
+* the supply on, as a power-up reaches it. ngspice's default 10 us left the
+* bias-line filters and the conveyor's servo still moving, so that point
+* was no DC solution.
+optran 1 0 1 200n 100u 0
 set wr_singlescale
 foreach cur 200n 1u 3u 10u 30u
   alter ISRC dc = $cur

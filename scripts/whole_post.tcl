@@ -2,7 +2,7 @@
 # whole_post.tcl  in-band gain error of the whole-circuit run
 # ---------------------------------------------------------------------------
 # Usage: tclsh scripts/whole_post.tcl DIR
-# Fits the 100 kHz tone in DIR/whole_iout.dat over the last three periods
+# Fits the 100 kHz tone in DIR/whole_iout.dat over its second period
 # and compares its amplitude with twice the 5 uA input tone. Reads the bias
 # lines in DIR/whole_lines.dat (wr_vecnames, v(NAME) columns) and prints
 # NAME_settle_us, the time from PD falling until each line stays within 2 %
@@ -46,7 +46,7 @@ if {[info exists argv0] && [file tail $argv0] eq "whole_post.tcl"} {
     }
     if {[catch {
         set samples [sinefit::read_samples [file join [lindex $argv 0] whole_iout.dat] 1]
-        lassign [sinefit::fit $samples 1e5 24e-6 54e-6] amplitude offset
+        lassign [sinefit::fit $samples 1e5 24e-6 34e-6] amplitude offset
         set error_pct [whole_post::gain_error $amplitude]
         set lines [whole_post::line_settling \
             [wrdata::named [file join [lindex $argv 0] whole_lines.dat]] 3e-6 0.02]
