@@ -1,10 +1,11 @@
 * ---------------------------------------------------------------------------
-* shelt_load.spice  output load, 5 kohm rppd
+* shelt_load.spice  output load, 4.4 kohm rppd
 * ---------------------------------------------------------------------------
 .subckt shelt_load A VSS EN
 
-* 0.5 V at 100 uA; 2u wide for matching and current density
-XRL   A   R   VSS rppd w=2u l=38.5u b=0
+* 0.44 V at 100 uA, so OUT stays under 0.5 V with the resistor at its
+* high corner and hot; 2u wide for matching and current density
+XRL   A   R   VSS rppd w=2u l=33.5u b=0
 
 * EN low opens the load in power-down, so the expander's output devices
 * sit with no drain voltage and do not leak; 4 mV at 100 uA when closed
