@@ -52,12 +52,17 @@ XSPB  PB  PARK_N PBD VDD sg13_lv_pmos w=6u l=0.13u ad=2p as=2p pd=12.7u ps=12.7u
 XSPP  PB  PRE_N  PBD VDD sg13_lv_pmos w=6u l=0.13u ad=2p as=2p pd=12.7u ps=12.7u
 
 * NS and NC: the level-shift sinks copy PB units, so that their ratio to
-* the charge sources is set by PMOS units alone. Two units run through two
-* stacked diodes, a copy of the sink under a copy of its cascode, so every
-* sink runs at the reference diode's own drain voltage.
-XMRP  NC  PB  VDD VDD sg13_lv_pmos w=48u ng=6 l=8u ad=16p as=16p pd=98u ps=98u
-XMRC  NC  NC  NS  VSS sg13_lv_nmos w=128u ng=16 l=2u ad=22p as=22p pd=140u ps=140u
-XMR   NS  NS  VSS VSS sg13_lv_nmos w=32u ng=8 l=16u ad=11p as=11p pd=70u ps=70u
+* the charge sources is set by PMOS units alone. Two units run through a
+* copy of the sink under a copy of its cascode, with the diode taken from
+* the cascode's drain, so the sinks and the reference share one drain
+* voltage, NC less a cascode VGS (about 0.13 V at slow). Two more units
+* into a narrow diode set NC. Stacked diodes put that drain at a full sink
+* VGS (0.3 V at slow), which CS fell below at 10 to 50 uA.
+XMRP  NS  PB  VDD VDD sg13_lv_pmos w=47.52u ng=6 l=8u ad=16p as=16p pd=98u ps=98u
+XMRC  NS  NC  MR  VSS sg13_lv_nmos w=128u ng=16 l=2u ad=22p as=22p pd=140u ps=140u
+XMR   MR  NS  VSS VSS sg13_lv_nmos w=32u ng=8 l=16u ad=11p as=11p pd=70u ps=70u
+XMCP  NC  PB  VDD VDD sg13_lv_pmos w=48u ng=6 l=8u ad=16p as=16p pd=98u ps=98u
+XMCD  NC  NC  VSS VSS sg13_lv_nmos w=6u ng=2 l=4u ad=1.0p as=1.0p pd=8.7u ps=8.7u
 XCNS  NS  VSS cap_cmim w=20u l=20u
 XCNC  NC  VSS cap_cmim w=10u l=10u
 
