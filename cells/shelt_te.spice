@@ -11,12 +11,14 @@
 * inversion to about 2 uA, moderate inversion at 50 uA
 XM0   C   G   E   E   sg13_lv_pmos w=40u ng=20 l=1u ad=8.0p as=8.8p pd=80u ps=84u
 
-* replica finger, 1/20 of the output; its source sits on VDD, not on E, so
-* that E and C carry the same current (E is on VDD wherever this kind is used)
-XMR   R   G   VDD VDD sg13_lv_pmos w=2u  l=1u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+* replica, two fingers, 1/10 of the output; its source sits on VDD, not on
+* E, so that E and C carry the same current (E is on VDD wherever this kind
+* is used)
+XMR   R   G   VDD VDD sg13_lv_pmos w=4u ng=2 l=1u ad=0.68p as=1.4p pd=4.7u ps=9.4u
 
-* follower in the isolated p-well, bulk on its own source for unity gain
-XMF   VDD B   SF  SF  sg13_lv_nmos w=40u ng=2 l=1u ad=6.8p as=6.8p pd=41u ps=41u
+* follower in the isolated p-well, bulk on its own source for unity gain;
+* four fingers, because its offset enters the loop directly
+XMF   VDD B   SF  SF  sg13_lv_nmos w=80u ng=4 l=1u ad=14p as=14p pd=82u ps=82u
 
 * level shift of about 6 IU x RS (0.2 V at tt) lifts VEB so the compressor diode
 * keeps its drain in saturation at 100 nA; RS is wide so its mismatch stays
@@ -28,10 +30,10 @@ XMU   G   PB  VDD VDD sg13_lv_pmos w=72u ng=9 l=4u ad=24p as=24p pd=145u ps=145u
 * follower runs at 4 IU (6 uA at tt) for its noise
 XMB   SF  NB  VSS VSS sg13_lv_nmos w=10u ng=5 l=4u ad=3.4p as=3.4p pd=21u ps=21u
 
-* predistortion: the replica current, mirrored 16 times, is added to the
+* predistortion: the replica current, mirrored 8 times, is added to the
 * follower, which lifts its VGS as the output leaves weak inversion;
 * L = 6u keeps DIBL of the weak-inversion mirror small
-XMD   R   R   MS  VSS sg13_lv_nmos w=1u  l=6u ad=0.34p as=0.34p pd=2.7u ps=2.7u
+XMD   R   R   MS  VSS sg13_lv_nmos w=2u ng=2 l=6u ad=0.34p as=0.68p pd=2.7u ps=5.4u
 XMM   SF  R   MS  VSS sg13_lv_nmos w=16u ng=16 l=6u ad=5.4p as=5.4p pd=33u ps=33u
 
 * EN low opens the replica path, which would otherwise run at 0.8 IC from
@@ -59,12 +61,13 @@ XMEN  G   GN  VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7
 XM0   C   G   E   E   sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 
 * dense follower in the isolated p-well, VGS about 0.55 V at IU, which
-* keeps the charge sources 0.3 V or more from VDD; 32 um2 keeps its offset,
-* which enters the loop directly, near 0.7 mV
-XMF   VDD B   G   G   sg13_lv_nmos w=3u  l=12u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+* keeps the charge sources 0.3 V or more from VDD; its offset enters the
+* loop directly, so it is 144 um2 (0.3 mV)
+XMF   VDD B   G   G   sg13_lv_nmos w=6u  l=24u ad=1.3p as=1.3p pd=7.8u ps=7.8u
 
-* follower sink, one unit of IU
-XMB   G   NB  VSS VSS sg13_lv_nmos w=2u  l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+* follower sink, one unit of IU; its current sets the follower's VGS, so it
+* is 64 um2 as well
+XMB   G   NB  VSS VSS sg13_lv_nmos w=4u  l=16u ad=0.9p as=0.9p pd=5.8u ps=5.8u
 
 * compensation from B to the output gate
 XCC   B   G   cap_cmim w=8u l=8u

@@ -45,6 +45,8 @@ te_run {
         MNP   {sg13_lv_nmos   2       8      8     4 }
         MPB   {sg13_lv_pmos   8       4      12    6 }
         MRC   {sg13_lv_nmos   8       2      16    8 }
+        MCD   {sg13_lv_nmos   3       4      2     2 }
+        MCP   {sg13_lv_pmos   8       8      6     6 }
         MSC   {sg13_lv_nmos   8       2      8     8 }
         MF    {sg13_lv_pmos   4       0.5    8     8 }
         MFB   {sg13_lv_pmos   6       2      3     3 }
@@ -59,7 +61,7 @@ te_run {
         SN    {sg13_lv_nmos   1       0.13   1     1 }
         SP    {sg13_lv_pmos   6       0.13   1     1 }
         MC    {sg13_lv_pmos   8.13    8      6     - }
-        MRP   {sg13_lv_pmos   8       8      6     - }
+        MRP   {sg13_lv_pmos   7.92    8      6     - }
         MS    {sg13_lv_nmos   4       16     4     - }
         MR    {sg13_lv_nmos   4       16     8     - }
     }
@@ -74,7 +76,7 @@ te_run {
     # the compressor's nets (X, XB, VDD on its GN) sit above the feedback
     # element's (FB, B3, EN on its GN).
     # -----------------------------------------------------------------------
-    set trunk {X XB VDD V1 V2 B2 B2F B3F IB PARK_N PRE PRE_N PARK NBD PBD PB NB NC NS
+    set trunk {X XB VDD V1 V2 B2 B2F B3F IB PARK_N PRE PRE_N PARK NBD PBD PB NB NC NS MR
                CS1 CS2 MS1 MS2 GC OUT EN B3 FB D VSS}
     set trk [dict create]
     set i 0
@@ -372,7 +374,8 @@ te_run {
         {MNB mnb NBD  NBD    VSS VSS}
         {MNQ mnq PBD  IB     PQ  VSS sep}
         {MNP mnp PQ   NBD    VSS VSS}
-        {MRC mrc NC   NC     NS  VSS sep}
+        {MRC mrc NS   NC     MR  VSS sep}
+        {MCD mcd NC   NC     VSS VSS}
         {MSC msa CS1  NC     MS1 VSS sep}
         {MSC msb CS2  NC     MS2 VSS sep}
         {MNF mnf VDD  B3     GC  VSS sep}
@@ -387,7 +390,7 @@ te_run {
         set wmax [expr {max($wmax, [rowwidth $l $n])}]
     }
     set bx [expr {$x0 + $wmax + 1.5}]
-    foreach net {IB NB NBD PQ PB PBD NC NS CS1 MS1 CS2 MS2 VDD B3 GC VSS PARK PARK_N PRE} {
+    foreach net {IB NB NBD PQ PB PBD NC NS MR CS1 MS1 CS2 MS2 VDD B3 GC VSS PARK PARK_N PRE} {
         bus_at $net $bx
         set bx [expr {$bx + 1.2}]
     }
@@ -411,6 +414,7 @@ te_run {
     # -----------------------------------------------------------------------
     set vrows {
         {MPB mpb PBD PBD    VDD VDD}
+        {MCP mcp NC  PB     VDD VDD}
         {MFB mfa B2F PB     VDD VDD}
         {MFB mfb B3F PB     VDD VDD}
         {KO  koa B2F PARK_N VDD VDD}
@@ -424,7 +428,7 @@ te_run {
     }
     set wells [list [list MF ofa VSS CS1 B2F B2F merge] [list MF ofb VSS CS2 B3F B3F merge] \
                     [list MEC mec OUT GC D D merge]]
-    foreach {list nets} [list $vrows {PB PBD VDD B2F B3F PARK_N CS1 CS2 X EN PARK PRE_N} \
+    foreach {list nets} [list $vrows {PB PBD VDD NC B2F B3F PARK_N CS1 CS2 X EN PARK PRE_N} \
                               $wells {VSS CS1 B2F CS2 B3F OUT GC D}] {
         set wmax 0
         foreach r $list {
@@ -451,9 +455,9 @@ te_run {
 
     # -----------------------------------------------------------------------
     # Matched arrays below the trunk. Charge sources: XMC1 and XMC2 of
-    # integrator 1 (drain V1) and of integrator 2 (V2), and XMRP (NC), in
+    # integrator 1 (drain V1) and of integrator 2 (V2), and XMRP (NS), in
     # one row; level-shift sinks: XMS of integrator 1 (MS1) and 2 (MS2) and
-    # XMR (NS), in two rows. Each row is a mirror image about its centre and
+    # XMR (MR), in two rows. Each row is a mirror image about its centre and
     # the two sink rows hold the same units, so every device's centroid is
     # the array's; a dummy at each end of each row.
     # -----------------------------------------------------------------------
@@ -461,23 +465,23 @@ te_run {
     lassign [dict get $size MRP] gen wr lr nr
     lassign [dict get $size MS] gen ws ls ns
     lassign [dict get $size MR] gen wm lm nm
-    set cslots [concat - [centroid [list V1 $nc V2 $nc NC $nr]] -]
-    set srow   [concat - [centroid [list MS1 [expr {$ns / 2}] MS2 [expr {$ns / 2}] NS [expr {$nm / 2}]]] -]
+    set cslots [concat - [centroid [list V1 $nc V2 $nc NS $nr]] -]
+    set srow   [concat - [centroid [list MS1 [expr {$ns / 2}] MS2 [expr {$ns / 2}] MR [expr {$nm / 2}]]] -]
     set pc [expr {$lc + 1.88}]
     set ps [expr {$ls + 1.88}]
     set bx [expr {$x0 + max([llength $cslots] * $pc, [llength $srow] * $ps) + 2.1}]
-    foreach net {V1 V2 NC PB VDD MS1 MS2 NS VSS} {
+    foreach net {V1 V2 NS PB VDD MS1 MS2 MR VSS} {
         bus_at $net $bx
         set bx [expr {$bx + 1.2}]
     }
     set y [expr {$ybot - 0.6 - 0.9 - 0.8 * 4}]
-    set a [unitrow sg13_lv_pmos $lc $cslots [dict create V1 $wc V2 $wc NC $wr - $wc] \
-               PB VDD $x0 $y {V1 V2 NC}]
+    set a [unitrow sg13_lv_pmos $lc $cslots [dict create V1 $wc V2 $wc NS $wr - $wc] \
+               PB VDD $x0 $y {V1 V2 NS}]
     well $a
     set y [expr {[lindex $a 1] - 0.35 - 3.0 - 0.9 - 0.8 * 4}]
     foreach k {1 2} {
-        set a [unitrow sg13_lv_nmos $ls $srow [dict create MS1 $ws MS2 $ws NS $wm - $ws] \
-                   NS VSS $x0 $y {MS1 MS2 NS}]
+        set a [unitrow sg13_lv_nmos $ls $srow [dict create MS1 $ws MS2 $ws MR $wm - $ws] \
+                   NS VSS $x0 $y {MS1 MS2 MR}]
         set y [expr {[lindex $a 1] - 1.4 - 0.9 - 0.8 * 4}]
     }
     group_to_trunk

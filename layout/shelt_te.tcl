@@ -40,7 +40,7 @@ te_run {
     # VDD well, 3.0 under the E well (NW.b1 1.8, NBL.c 3.2 between the buried
     # layers that the kit generates under wide wells)
     set y [expr {[lindex $r0 1] - 0.35 - 3.0 - 0.6}]
-    set r1 [mos sg13_lv_pmos mr   0 $y    2    1    1   R  G   VDD VDD]
+    set r1 [mos sg13_lv_pmos mr   0 $y    2    1    2   R  G   VDD VDD]
     set r2 [mos sg13_lv_pmos men  0 [below $r1] 2 0.13 1   G  GN  VDD VDD]
     set r3 [mos sg13_lv_pmos mu   0 [below $r2] 8 4    9   G  PB  VDD VDD]
     rect nwell -0.6 [expr {[lindex $r3 1] - 0.35}] [expr {[lindex $r3 2] + 0.4}] [expr {$y + 0.6}]
@@ -73,7 +73,7 @@ te_run {
     set y [expr {$ay0 - 2.1 - 1.4}]
     set rb  [mos sg13_lv_nmos mb  0 $y    2    4    5   SF NB  VSS VSS]
     set rs  [mos sg13_lv_nmos mms 0 [below $rb] 4 0.13 2 MS EN VSS VSS]
-    set rd  [mos sg13_lv_nmos md  0 [below $rs] 1   6    1   R  R   MS  VSS sep]
+    set rd  [mos sg13_lv_nmos md  0 [below $rs] 1   6    2   R  R   MS  VSS sep]
     set rm1 [mos sg13_lv_nmos mm1 0 [below $rd] 1   6    8   SF R   MS  VSS sep]
     set rm2 [mos sg13_lv_nmos mm2 0 [below $rm1] 1  6    8   SF R   MS  VSS sep]
 
