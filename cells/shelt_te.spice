@@ -11,10 +11,9 @@
 * inversion to about 2 uA, moderate inversion at 50 uA
 XM0   C   G   E   E   sg13_lv_pmos w=40u ng=20 l=1u ad=8.0p as=8.8p pd=80u ps=84u
 
-* replica, two fingers, 1/10 of the output; its source sits on VDD, not on
-* E, so that E and C carry the same current (E is on VDD wherever this kind
-* is used)
-XMR   R   G   VDD VDD sg13_lv_pmos w=4u ng=2 l=1u ad=0.68p as=1.4p pd=4.7u ps=9.4u
+* replica finger, 1/20 of the output; its source sits on VDD, not on E, so
+* that E and C carry the same current (E is on VDD wherever this kind is used)
+XMR   R   G   VDD VDD sg13_lv_pmos w=2u  l=1u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
 * follower in the isolated p-well, bulk on its own source for unity gain;
 * four fingers, because its offset enters the loop directly
@@ -27,13 +26,14 @@ XRS   G   SF  VSS rppd w=2u l=43u b=3
 XMU   G   PB  VDD VDD sg13_lv_pmos w=72u ng=9 l=4u ad=24p as=24p pd=145u ps=145u
 
 * follower sink: 10 units of IU, of which 6 return through RS, so the
-* follower runs at 4 IU (6 uA at tt) for its noise
-XMB   SF  NB  VSS VSS sg13_lv_nmos w=10u ng=5 l=4u ad=3.4p as=3.4p pd=21u ps=21u
+* follower runs at 4 IU (6 uA at tt) for its noise; 90 um2, because a
+* mismatch of the sink moves the follower's current 2.5 times as much
+XMB   SF  NB  VSS VSS sg13_lv_nmos w=15u ng=5 l=6u ad=5.1p as=5.1p pd=31u ps=31u
 
-* predistortion: the replica current, mirrored 8 times, is added to the
+* predistortion: the replica current, mirrored 16 times, is added to the
 * follower, which lifts its VGS as the output leaves weak inversion;
 * L = 6u keeps DIBL of the weak-inversion mirror small
-XMD   R   R   MS  VSS sg13_lv_nmos w=2u ng=2 l=6u ad=0.34p as=0.68p pd=2.7u ps=5.4u
+XMD   R   R   MS  VSS sg13_lv_nmos w=1u  l=6u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XMM   SF  R   MS  VSS sg13_lv_nmos w=16u ng=16 l=6u ad=5.4p as=5.4p pd=33u ps=33u
 
 * EN low opens the replica path, which would otherwise run at 0.8 IC from
@@ -62,8 +62,8 @@ XM0   C   G   E   E   sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44
 
 * dense follower in the isolated p-well, VGS about 0.55 V at IU, which
 * keeps the charge sources 0.3 V or more from VDD; its offset enters the
-* loop directly, so it is 144 um2 (0.3 mV)
-XMF   VDD B   G   G   sg13_lv_nmos w=6u  l=24u ad=1.3p as=1.3p pd=7.8u ps=7.8u
+* loop directly, so it is 64 um2 (0.5 mV)
+XMF   VDD B   G   G   sg13_lv_nmos w=4u  l=16u ad=0.9p as=0.9p pd=5.8u ps=5.8u
 
 * follower sink, one unit of IU; its current sets the follower's VGS, so it
 * is 64 um2 as well

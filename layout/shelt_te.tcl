@@ -40,7 +40,7 @@ te_run {
     # VDD well, 3.0 under the E well (NW.b1 1.8, NBL.c 3.2 between the buried
     # layers that the kit generates under wide wells)
     set y [expr {[lindex $r0 1] - 0.35 - 3.0 - 0.6}]
-    set r1 [mos sg13_lv_pmos mr   0 $y    2    1    2   R  G   VDD VDD]
+    set r1 [mos sg13_lv_pmos mr   0 $y    2    1    1   R  G   VDD VDD]
     set r2 [mos sg13_lv_pmos men  0 [below $r1] 2 0.13 1   G  GN  VDD VDD]
     set r3 [mos sg13_lv_pmos mu   0 [below $r2] 8 4    9   G  PB  VDD VDD]
     rect nwell -0.6 [expr {[lindex $r3 1] - 0.35}] [expr {[lindex $r3 2] + 0.4}] [expr {$y + 0.6}]
@@ -52,7 +52,7 @@ te_run {
     # n-well ring A+0.6 to A+2.1, n-tap ring at A+0.95, buried n-layer to A+1.6
     # (as in shelt_te_int.tcl); the ring's top 3.0 under the VDD well
     set y [expr {$wellbottom - 3.0 - 2.1}]
-    set rf [mos sg13_lv_nmos mf   0 $y    20   1    2   VDD B  SF  SF]
+    set rf [mos sg13_lv_nmos mf   0 $y    20   1    4   VDD B  SF  SF]
     lassign $rf ax0 ay0 ax1 ay1
     proc grown {d} {
         upvar ax0 ax0 ay0 ay0 ax1 ax1 ay1 ay1
@@ -71,9 +71,9 @@ te_run {
     # NMOS rows in the substrate, 1.0 clear of the buried layer (NBL.e) and the ring
     # -----------------------------------------------------------------------
     set y [expr {$ay0 - 2.1 - 1.4}]
-    set rb  [mos sg13_lv_nmos mb  0 $y    2    4    5   SF NB  VSS VSS]
+    set rb  [mos sg13_lv_nmos mb  0 $y    3    6    5   SF NB  VSS VSS]
     set rs  [mos sg13_lv_nmos mms 0 [below $rb] 4 0.13 2 MS EN VSS VSS]
-    set rd  [mos sg13_lv_nmos md  0 [below $rs] 1   6    2   R  R   MS  VSS sep]
+    set rd  [mos sg13_lv_nmos md  0 [below $rs] 1   6    1   R  R   MS  VSS sep]
     set rm1 [mos sg13_lv_nmos mm1 0 [below $rd] 1   6    8   SF R   MS  VSS sep]
     set rm2 [mos sg13_lv_nmos mm2 0 [below $rm1] 1  6    8   SF R   MS  VSS sep]
 
