@@ -26,9 +26,9 @@ XRS   G   SF  VSS rppd w=2u l=43u b=3
 XMU   G   PB  VDD VDD sg13_lv_pmos w=72u ng=9 l=4u ad=24p as=24p pd=145u ps=145u
 
 * follower sink: 10 units of IU, of which 6 return through RS, so the
-* follower runs at 4 IU (6 uA at tt) for its noise; 90 um2, because a
+* follower runs at 4 IU (6 uA at tt) for its noise; 78 um2, because a
 * mismatch of the sink moves the follower's current 2.5 times as much
-XMB   SF  NB  VSS VSS sg13_lv_nmos w=15u ng=5 l=6u ad=5.1p as=5.1p pd=31u ps=31u
+XMB   SF  NB  VSS VSS sg13_lv_nmos w=14u ng=5 l=5.6u ad=4.8p as=4.8p pd=29u ps=29u
 
 * predistortion: the replica current, mirrored 16 times, is added to the
 * follower, which lifts its VGS as the output leaves weak inversion;

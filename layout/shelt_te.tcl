@@ -71,7 +71,7 @@ te_run {
     # NMOS rows in the substrate, 1.0 clear of the buried layer (NBL.e) and the ring
     # -----------------------------------------------------------------------
     set y [expr {$ay0 - 2.1 - 1.4}]
-    set rb  [mos sg13_lv_nmos mb  0 $y    3    6    5   SF NB  VSS VSS]
+    set rb  [mos sg13_lv_nmos mb  0 $y    2.8  5.6  5   SF NB  VSS VSS]
     set rs  [mos sg13_lv_nmos mms 0 [below $rb] 4 0.13 2 MS EN VSS VSS]
     set rd  [mos sg13_lv_nmos md  0 [below $rs] 1   6    1   R  R   MS  VSS sep]
     set rm1 [mos sg13_lv_nmos mm1 0 [below $rd] 1   6    8   SF R   MS  VSS sep]
