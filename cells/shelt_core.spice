@@ -57,7 +57,9 @@ XSPP  PB  PRE_N  PBD VDD sg13_lv_pmos w=6u l=0.13u ad=2p as=2p pd=12.7u ps=12.7u
 * the cascode's drain, so the sinks and the reference share one drain
 * voltage, NC less a cascode VGS (about 0.13 V at slow). Two more units
 * into a narrow diode set NC. Stacked diodes put that drain at a full sink
-* VGS (0.3 V at slow), which CS fell below at 10 to 50 uA.
+* VGS (0.3 V at slow), which CS fell below at 10 to 50 uA. XMRP is 1 %
+* narrow, because at tt and fast the sinks, with their drains that low,
+* draw 0.3 to 1.2 % more than the reference.
 XMRP  NS  PB  VDD VDD sg13_lv_pmos w=47.52u ng=6 l=8u ad=16p as=16p pd=98u ps=98u
 XMRC  NS  NC  MR  VSS sg13_lv_nmos w=128u ng=16 l=2u ad=22p as=22p pd=140u ps=140u
 XMR   MR  NS  VSS VSS sg13_lv_nmos w=32u ng=8 l=16u ad=11p as=11p pd=70u ps=70u

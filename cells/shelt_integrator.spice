@@ -20,9 +20,9 @@ XMC2  STATE PB  VDD VDD sg13_lv_pmos w=24.4u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps
 XTS   STATE OUT CS  NB  VDD VSS shelt_te_int
 
 * shift sink, a copy of the core's NS reference: the NC cascode holds its
-* drain at the reference's own 0.1 V while CS follows the state over 0.2 to
-* 0.85 V, because the output conductance of an uncascoded sink moved the
-* shift by up to 11 mV; 256 um2 for matching
+* drain at the reference's own 0.13 to 0.19 V while CS follows the state
+* over 0.18 to 0.85 V, because the output conductance of an uncascoded sink
+* moved the shift by up to 11 mV; 256 um2 for matching
 XMSC  CS  NC  MS  VSS sg13_lv_nmos w=64u ng=8 l=2u ad=11p as=11p pd=70u ps=70u
 XMS   MS  NS  VSS VSS sg13_lv_nmos w=16u ng=4 l=16u ad=5.4p as=5.4p pd=35u ps=35u
 
