@@ -51,10 +51,10 @@ The whole front end's DC transfer error (dc bench, `signoff sim signoff/shelt.to
 | 6             | not run                          | 2.6 / 3.4 / 4.4              | 9.0 / 8.9 / not run               |
 | 7             | 9.2 / 8.1 / 11.0                 | 2.3 / 3.4 / 4.1              | 9.1 / 8.2 / 8.3                   |
 
-Attempt 5 lifted the gain at tt and fast by 1.5 to 2 %: with their drains at 0.13 to 0.19 V the sinks draw 0.3 to 1.2 % more than the reference there, so attempt 6 trims the reference's feed. Three other resizings were simulated on top of attempt 6 and not kept. A two-finger replica with a two-finger diode in the log elements, and a 6u/24u integrator-kind follower, brought the worst of 16 to 9.3 / 9.3 / 10.3 %, but the cutoff shift at tt rose from 9.0 to 11.1 % and the peaking at tt by 0.06 dB. A log-kind follower sink of 15u/6u gave a closed-loop response at slow and 200 nA that peaked by 6.8 dB near 130 kHz, although its operating point was normal, and 20u/8u slowed the NB line to 2.65 us at slow.
+Attempt 5 lifted the gain at tt and fast by 1.5 to 2 %, because with their drains at 0.13 to 0.19 V the sinks draw 0.3 to 1.2 % more than the reference there. Attempt 6 trims the reference's feed by that much. Three other resizings were simulated on top of attempt 6 and not kept. A two-finger replica with a two-finger diode in the log elements, and a 6u/24u integrator-kind follower, brought the worst of 16 to 9.3 / 9.3 / 10.3 %, but the cutoff shift at tt rose from 9.0 to 11.1 % and the peaking at tt by 0.06 dB. A log-kind follower sink of 15u/6u gave a closed-loop response at slow and 200 nA that peaked by 6.8 dB near 130 kHz, although its operating point was normal, and 20u/8u slowed the NB line to 2.65 us at slow.
 
 Attempt 2 kept the sinks in saturation down to CS = 0.17 V at the slow corner but, at tt and fast, the reference cascode ran with 0.1 V across it and the sinks drew 2 to 3 % more than the reference. A level shift with three elements in parallel (for its slew at wake-up) was also tried on top of attempt 4 and moved the gain to 2.14 / 2.02 (tt) and 2.06 / 1.75 (slow); it was not kept.
 
 ## What is left
 
-The nominal error now peaks at 3 to 4 % (low gain at slow and 50 uA, high gain at fast and 3 to 10 uA), and the spread of the 16 samples is shared by the integrator-kind and log-kind elements' followers, sinks and output devices and the log elements' level-shift sources, none above a fifth of the variance. The precharge replica copies the integrator element's follower and sink at their former size (3u/12u, 2u/8u), so the precharged states no longer match the rest state as closely.
+The nominal error now peaks at 3 to 4 % (low gain at slow and 50 uA, high gain at fast and 3 to 10 uA), and the spread of the 16 samples is shared by the integrator-kind and log-kind elements' followers, sinks and output devices and the log elements' level-shift sources, none above a fifth of the variance. In the whole bench at slow (`signoff sim signoff/shelt.toml whole --corner slow`), the output error at READY rose from 2.2 % to 5.9 % with attempt 7, and to 6.0 % with attempt 5 alone, while the bias lines settled within 0.2 to 0.5 us of their former times. The cause was not traced. The precharge replica still copies the integrator element's follower and sink at their former size (3u/12u, 2u/8u).
