@@ -57,4 +57,4 @@ Attempt 2 kept the sinks in saturation down to CS = 0.17 V at the slow corner bu
 
 ## What is left
 
-The nominal error now peaks at 3 to 4 % (low gain at slow and 50 uA, high gain at fast and 3 to 10 uA), and the spread of the 16 samples is shared by the integrator-kind and log-kind elements' followers, sinks and output devices and the log elements' level-shift sources, none above a fifth of the variance. In the whole bench at slow (`signoff sim signoff/shelt.toml whole --corner slow`), the output error at READY rose from 2.2 % to 5.9 % with attempt 7, and to 6.0 % with attempt 5 alone, while the bias lines settled within 0.2 to 0.5 us of their former times. The cause was not traced. The precharge replica still copies the integrator element's follower and sink at their former size (3u/12u, 2u/8u).
+The nominal error now peaks at 3 to 4 % (low gain at slow and 50 uA, high gain at fast and 3 to 10 uA), and the spread of the 16 samples is shared by the integrator-kind and log-kind elements' followers, sinks and output devices and the log elements' level-shift sources, none above a fifth of the variance. In the whole bench at slow (`signoff sim signoff/shelt.toml whole --corner slow`), the output error at READY rose from 2.2 % to 5.9 % with attempt 7, and to 6.0 % with attempt 5 alone, and the bias lines settled 0.15 to 0.55 us later than before (NB in 2.08 us against 1.55 us, NS in 2.76 us against 2.60 us). The cause was not traced. The precharge replica still copies the integrator element's follower and sink at their former size (3u/12u, 2u/8u).
