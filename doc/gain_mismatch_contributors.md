@@ -34,7 +34,7 @@ The integrator-kind follower and its sink set the follower's VGS, which enters e
 
 ## 3 Resizing
 
-Every resized device keeps its W/L (or its units), so that the operating points move by the length dependence of the threshold only.
+The sinks and the integrator-kind follower keep their W/L, so that their currents and VGS move by the length dependence of the threshold only. The log-kind follower doubles its fingers, which lowers its VGS and with it X, by 10 mV at 200 nA and 25 mV at 50 uA (core bench, slow). The dc bench's margin of X above 0.55 V at slow fell from 108 to 84 mV nominal and from 98 to 74 mV over the 16 samples.
 
 | Device                                 | Before   | After       | Area, um2 |
 |----------------------------------------|----------|-------------|-----------|
