@@ -15,8 +15,9 @@ XM0   C   G   E   E   sg13_lv_pmos w=40u ng=20 l=1u ad=8.0p as=8.8p pd=80u ps=84
 * that E and C carry the same current (E is on VDD wherever this kind is used)
 XMR   R   G   VDD VDD sg13_lv_pmos w=2u  l=1u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 
-* follower in the isolated p-well, bulk on its own source for unity gain
-XMF   VDD B   SF  SF  sg13_lv_nmos w=40u ng=2 l=1u ad=6.8p as=6.8p pd=41u ps=41u
+* follower in the isolated p-well, bulk on its own source for unity gain;
+* four fingers, because its offset enters the loop directly
+XMF   VDD B   SF  SF  sg13_lv_nmos w=80u ng=4 l=1u ad=14p as=14p pd=82u ps=82u
 
 * level shift of about 6 IU x RS (0.2 V at tt) lifts VEB so the compressor diode
 * keeps its drain in saturation at 100 nA; RS is wide so its mismatch stays
@@ -25,8 +26,9 @@ XRS   G   SF  VSS rppd w=2u l=43u b=3
 XMU   G   PB  VDD VDD sg13_lv_pmos w=72u ng=9 l=4u ad=24p as=24p pd=145u ps=145u
 
 * follower sink: 10 units of IU, of which 6 return through RS, so the
-* follower runs at 4 IU (6 uA at tt) for its noise
-XMB   SF  NB  VSS VSS sg13_lv_nmos w=10u ng=5 l=4u ad=3.4p as=3.4p pd=21u ps=21u
+* follower runs at 4 IU (6 uA at tt) for its noise; 78 um2, because a
+* mismatch of the sink moves the follower's current 2.5 times as much
+XMB   SF  NB  VSS VSS sg13_lv_nmos w=14u ng=5 l=5.6u ad=4.8p as=4.8p pd=29u ps=29u
 
 * predistortion: the replica current, mirrored 16 times, is added to the
 * follower, which lifts its VGS as the output leaves weak inversion;
@@ -59,12 +61,13 @@ XMEN  G   GN  VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7
 XM0   C   G   E   E   sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 
 * dense follower in the isolated p-well, VGS about 0.55 V at IU, which
-* keeps the charge sources 0.3 V or more from VDD; 32 um2 keeps its offset,
-* which enters the loop directly, near 0.7 mV
-XMF   VDD B   G   G   sg13_lv_nmos w=3u  l=12u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+* keeps the charge sources 0.3 V or more from VDD; its offset enters the
+* loop directly, so it is 64 um2 (0.5 mV)
+XMF   VDD B   G   G   sg13_lv_nmos w=4u  l=16u ad=0.9p as=0.9p pd=5.8u ps=5.8u
 
-* follower sink, one unit of IU
-XMB   G   NB  VSS VSS sg13_lv_nmos w=2u  l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+* follower sink, one unit of IU; its current sets the follower's VGS, so it
+* is 64 um2 as well
+XMB   G   NB  VSS VSS sg13_lv_nmos w=4u  l=16u ad=0.9p as=0.9p pd=5.8u ps=5.8u
 
 * compensation from B to the output gate
 XCC   B   G   cap_cmim w=8u l=8u

@@ -52,7 +52,7 @@ te_run {
     # n-well ring A+0.6 to A+2.1, n-tap ring at A+0.95, buried n-layer to A+1.6
     # (as in shelt_te_int.tcl); the ring's top 3.0 under the VDD well
     set y [expr {$wellbottom - 3.0 - 2.1}]
-    set rf [mos sg13_lv_nmos mf   0 $y    20   1    2   VDD B  SF  SF]
+    set rf [mos sg13_lv_nmos mf   0 $y    20   1    4   VDD B  SF  SF]
     lassign $rf ax0 ay0 ax1 ay1
     proc grown {d} {
         upvar ax0 ax0 ay0 ay0 ax1 ax1 ay1 ay1
@@ -71,7 +71,7 @@ te_run {
     # NMOS rows in the substrate, 1.0 clear of the buried layer (NBL.e) and the ring
     # -----------------------------------------------------------------------
     set y [expr {$ay0 - 2.1 - 1.4}]
-    set rb  [mos sg13_lv_nmos mb  0 $y    2    4    5   SF NB  VSS VSS]
+    set rb  [mos sg13_lv_nmos mb  0 $y    2.8  5.6  5   SF NB  VSS VSS]
     set rs  [mos sg13_lv_nmos mms 0 [below $rb] 4 0.13 2 MS EN VSS VSS]
     set rd  [mos sg13_lv_nmos md  0 [below $rs] 1   6    1   R  R   MS  VSS sep]
     set rm1 [mos sg13_lv_nmos mm1 0 [below $rd] 1   6    8   SF R   MS  VSS sep]
