@@ -23,7 +23,6 @@ ISRC  sense 0   0
 RSRC  sense 0   10meg
 CSRC  sense 0   2p
 COUT  out  0    1p
-.nodeset v(x)={vdd-0.35} v(v1)={vdd-0.3} v(v2)={vdd-0.3} v(b2)={vdd-0.35} v(b3)={vdd-0.35}
 
 * injector pairs: voltage from the driving side A to the driven side B,
 * current into B
@@ -43,6 +42,10 @@ IIs2   0     b3    dc 0 ac 0
 .control
 set num_threads=1
 set wr_singlescale
+
+* operating point as in the ac bench: Newton, source stepping, then a
+* settled 100 us transient from zero
+optran 1 0 1 200n 100u 0
 set names  = ( bia   srv   cmp fb s1  s2  )
 set anodes = ( loopa servo x   x  b2f b3f )
 set bnodes = ( loopb cgg   xb  fb b2  b3  )
@@ -58,14 +61,14 @@ foreach point $points
 
     * voltage injection
     alter vi$name ac = 1
-    ac dec 20 1e2 1e10
+    ac dec 20 1e3 1e9
     let tv = -v($anode) / v($bnode)
     set vplot = $curplot
     alter vi$name ac = 0
 
     * current injection
     alter ii$name ac = 1
-    ac dec 20 1e2 1e10
+    ac dec 20 1e3 1e9
     let id = i(vi$name)
     let ti = id / (1 - id)
     alter ii$name ac = 0

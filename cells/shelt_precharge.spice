@@ -36,8 +36,8 @@ XRM5  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44
 XRM6  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 XRM7  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 XRM8  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
-XRF   VDD VLOG GR GR  sg13_lv_nmos w=3u  l=12u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-XRB   GR  IB VSS VSS sg13_lv_nmos w=2u  l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XRF   VDD VLOG GR GR  sg13_lv_nmos w=4u  l=16u ad=0.9p as=0.9p pd=5.8u ps=5.8u
+XRB   GR  IB VSS VSS sg13_lv_nmos w=4u  l=16u ad=0.9p as=0.9p pd=5.8u ps=5.8u
 XRC   VLOG GR cap_cmim w=8u l=8u
 
 * ---------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 # SHELT
 
-SHELT is a log-domain current-sense front end for power telemetry on IHP SG13G2 sg13_lv devices at 1.2 V. It takes a load-current replica of 200 nA to 50 uA from its SENSE pin, holds that pin at 0.4 V, filters the current with a second-order 1 MHz Butterworth low-pass in the log domain, and returns twice the filtered current into an on-chip 5 kohm rppd load at OUT. Every exponential device is a wide-dynamic-range translinear element (doc/translinear_element.md). A power-down pin and a wake-up sequencer clocked at 10 MHz bring the front end up from power-down and raise READY when OUT is valid.
+SHELT is a log-domain current-sense front end for power telemetry on IHP SG13G2 sg13_lv devices at 1.2 V. It takes a load-current replica of 200 nA to 50 uA from its SENSE pin, holds that pin at 0.4 V, filters the current with a second-order 1 MHz Butterworth low-pass in the log domain, and returns twice the filtered current into an on-chip 4.4 kohm rppd load at OUT. Every exponential device is a wide-dynamic-range translinear element (doc/translinear_element.md). A power-down pin and a wake-up sequencer clocked at 10 MHz bring the front end up from power-down and raise READY when OUT is valid.
 
 ## 1 Block diagram
 
@@ -8,7 +8,7 @@ The signal path, the bias and the control are shown below.
 
 ```
 SENSE --[conveyor]--X--[compressor]--[integrator 1]--V1--[integrator 2]--V2--[expander]--OUT
- 0.4 V   CG + servo      log TE, diode   TE + C1 + IU  <--feedback TE--  TE + C2 + IU   4 log TE, RL 5 kohm
+ 0.4 V   CG + servo      log TE, diode   TE + C1 + IU  <--feedback TE--  TE + C2 + IU   4 log TE, RL 4.4 kohm
             |                 |                 |                            |
          [bias: beta multiplier, PTAT IU, start-up, VSET]      [precharge: replica of the rest state -> C1, C2]
 PD, CLK -> [sequencer] -> bias_en, pre, ready
@@ -19,7 +19,7 @@ PD, CLK -> [sequencer] -> bias_en, pre, ready
 | VDD   | supply    | 1.08 to 1.32 V, ramped only while PD is high              |
 | VSS   | ground    |                                                           |
 | SENSE | input     | replica current out of the pin, 200 nA to 50 uA, at 0.4 V |
-| OUT   | output    | 2 x IIN into 5 kohm, 2 mV to 0.5 V                        |
+| OUT   | output    | 2 x IIN into 4.4 kohm, 1.8 mV to 0.44 V                   |
 | PD    | input     | power-down, asserted high                                 |
 | CLK   | input     | 10 MHz sequencer clock                                    |
 | READY | output    | asserted when OUT is valid                                |

@@ -13,3 +13,15 @@ The sample was rerun by hand. Its operating point at 30 uA failed in Newton's me
 - The dc bench sweeps ISRC in 100 nA steps from 100 nA to 50 uA, so each point starts from its neighbour's solution, and reads the eight currents from the sweep. It carries no nodeset. All 16 samples at the slow corner landed in the working state, and the bench's CPU time fell from about 11 to about 1.5 minutes a corner.
 - The latch bench (benches/latch.sp) starts the whole circuit from the starved state, with X at VDD, both states 0.6 V below VDD and the expander input 0.7 V below VDD (so the feedback element is hard on), and reads the output 15 us later at 200 nA, 1 uA and 50 uA. The project row latch_recovery holds it within the 15 % of the DC transfer limit at every corner. At slow and 1 uA the output reaches its final value about 3.5 us after the start.
 - The core bench (core_dc) still takes single operating points. With the drawn core's extracted netlist they failed at the slow corner in the same way, so its gain there must be read with care; the extracted core's gain from a sweep agrees with the schematic's within 0.1 %.
+
+## Second failure: the extracted core at the slow corner
+
+With the extracted core listed in signoff/shelt.toml, the dc bench's first points at the slow corner came out with SENSE up to 86 mV off its set point (200 to 300 nA), the ac bench gave cutoffs of 0.11 to 0.49 MHz and the noise bench 9.2 nA. The operating points were read by hand at 1 uA: NB sat 26 mV below its own diode NBD and PB 17 mV above PBD, although nothing draws DC current through their filter resistors, and the conveyor's node Z sat at 1.06 V where only a transistor at zero current ties it to VDD.
+
+### Cause
+
+Newton's method and source stepping failed on the extracted netlist (about 700 single-finger devices and 700 coupling capacitors), and ngspice fell back to its transient operating point, which by default runs 10 us. That left the bias-line filters (400 kohm into about 20 pF) and the conveyor's servo capacitor still moving, so the point was no DC solution. The bias block's zero-current state played no part: it is no longer a solution at DC (cells/shelt_bias.spice, standing start-up).
+
+### Fix
+
+The dc, ac and noise benches set `optran 1 0 1 200n 100u 0`: Newton's method, then source stepping, and where both fail a transient of 100 us from zero with the supply on, as a power-up reaches it. At the slow corner and 1 uA the extracted core's NB then equals NBD within 0.03 mV, and SENSE, NB and PB agree with the schematic core's within 0.1 mV. The core nodesets of the ac and noise benches were removed. A state off the working one would still show in the dc bench's sense_node row.
