@@ -87,12 +87,12 @@ XMBD   IB    PD    VSS   VSS  sg13_lv_nmos w=0.15u l=1u        ad=0.051p as=0.05
 * ---------------------------------------------------------------------------
 * In power-down MKA regulates SENSE to its own VGS at the keep-alive current,
 * as a regulated cascode, and the input current still reaches X. The
-* keep-alive is eight to ten units wide, because the supply ramp lifts CGG through
+* keep-alive is six units wide, because the supply ramp lifts CGG through
 * CC (Z is held at VDD) with about 2 uA. A one-unit MKA could not sink it,
 * so SENSE rose to 0.84 V and was still 0.2 V high when PD fell.
-XMKP   CGG   pdb   VDD   VDD  sg13_lv_pmos w=1.2u  l=20u       ad=0.41p  as=0.41p  pd=3.08u ps=3.08u   $ 1.0 to 2.0 uA from the rail
-XMKA   CGG   SENSE kd    VSS  sg13_lv_nmos w=1.5u  l=3u        ad=0.51p  as=0.51p  pd=3.68u ps=3.68u   $ SENSE 0.39 to 0.41 V at that current
-XMKS   kd    PD    VSS   VSS  sg13_lv_nmos w=1.2u  l=10u       ad=0.41p  as=0.41p  pd=3.08u ps=3.08u   $ long source switch
+XMKP   CGG   pdb   VDD   VDD  sg13_lv_pmos w=0.9u  l=20u       ad=0.31p  as=0.31p  pd=2.48u ps=2.48u   $ 0.9 to 1.7 uA from the rail
+XMKA   CGG   SENSE kd    VSS  sg13_lv_nmos w=1.12u l=3u        ad=0.38p  as=0.38p  pd=2.92u ps=2.92u   $ SENSE 0.40 to 0.415 V at that current
+XMKS   kd    PD    VSS   VSS  sg13_lv_nmos w=0.9u  l=10u       ad=0.31p  as=0.31p  pd=2.48u ps=2.48u   $ long source switch
 
 * ---------------------------------------------------------------------------
 * Wire loads
