@@ -22,8 +22,8 @@ module shelt_sequencer (
   localparam logic [2:0] READY     = 3'b110;
 
   // Cycles per state
-  localparam int BIAS_CYCLES      = 24;
-  localparam int PRECHARGE_CYCLES = 15;
+  localparam int BIAS_CYCLES      = 22;
+  localparam int PRECHARGE_CYCLES = 18;
   localparam int SETTLE_CYCLES    = 6;
 
   logic       pd_n;

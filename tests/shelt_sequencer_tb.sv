@@ -7,8 +7,8 @@ module shelt_sequencer_tb;
 
   // Sequence
   localparam int SYNC_CYCLES      = 2;
-  localparam int BIAS_CYCLES      = 24;
-  localparam int PRECHARGE_CYCLES = 15;
+  localparam int BIAS_CYCLES      = 22;
+  localparam int PRECHARGE_CYCLES = 18;
   localparam int SETTLE_CYCLES    = 6;
   localparam int PERIOD_NS        = 100;
   localparam int READY_NS         = (SYNC_CYCLES + BIAS_CYCLES + PRECHARGE_CYCLES + SETTLE_CYCLES) * PERIOD_NS;
