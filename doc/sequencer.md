@@ -25,13 +25,13 @@ The states, their codes and their outputs are given in the table below. The code
 |-----------|------|--------|---------|-----|-------|------|
 | OFF       | 000  |        | 0       | 0   | 0     | 1    |
 | SYNC      | 000  | 2      | 0       | 0   | 0     | 1    |
-| BIAS      | 001  | 24     | 1       | 0   | 0     | 1    |
-| PRECHARGE | 011  | 15     | 1       | 1   | 0     | 0    |
+| BIAS      | 001  | 22     | 1       | 0   | 0     | 1    |
+| PRECHARGE | 011  | 18     | 1       | 1   | 0     | 0    |
 | SETTLE    | 010  | 6      | 1       | 0   | 0     | 0    |
 | READY     | 110  |        | 1       | 0   | 1     | 0    |
 | unused    | 100, 101, 111 | 1 | 0     | 0   | 0     | 1    |
 
-READY rises on the 48th rising clock edge after PD falls, 4.7 us to 4.8 us after the fall. The bias phase is 24 cycles long, because at the slow corner the bias block takes about 1.3 us to start and the core's bias lines about 0.8 us more to reach their levels. The precharge is 15 cycles long, because the level shifts leave their parking only once the replica has pulled the states down, which takes up to 0.9 us at the slow corner, and the loop must then settle while the replica still holds C1 and C2. The expander and the feedback element turn on within the precharge, so the replica follows X at its operating level and sets the operating state, as the failure note "Output far from final at READY" describes.
+READY rises on the 48th rising clock edge after PD falls, 4.7 us to 4.8 us after the fall. The bias phase is 22 cycles long, because at the slow corner the bias block takes about 1.3 us to start and the core's NB and PB lines about 0.8 us more to reach their levels. The level-shift lines NS and NC are then still up to 20 mV low, and they settle within the first 0.75 us of the precharge, while the level shifts are still leaving their parking. The precharge is 18 cycles long, because the level shifts leave their parking only once the replica has pulled the states down, and their drains then fall on one unit of IU, which takes up to 1 us at the slow corner on the extracted core. The loop must then settle while the replica still holds C1 and C2. The expander and the feedback element turn on within the precharge, so the replica follows X at its operating level and sets the operating state, as the failure note "Output far from final at READY" describes.
 
 ## 3 Views
 
