@@ -94,3 +94,47 @@ The figures of attempt 10, the design as it stands, from `signoff sim` are given
 At 10 uA and the slow corner the loop is still rising when the precharge ends, and at 50 uA and the slow corner the state of the second integrator settles 1.5 mV above the first (the level shift runs below the input element's current there), which the replica does not copy, so a longer precharge helps the first and a longer settle phase the second. No split of the 21 cycles after the bias phase met both (attempts 8 to 10). A faster recovery of the level shifts, for example a park level of CS nearer its operating level, would leave more of the precharge for the loop.
 
 At 200 nA the remaining error comes from the sense node, which the supply ramp leaves displaced and which the conveyor's servo brings back only slowly at low input. With PD held until the node has settled the rows were met at tt and slow (attempt 6). The 200 nA miss at the fast corner (47.2 %) has not been diagnosed. The rows that are still missed stay open in signoff/pending.
+
+## Third round
+
+The whole-circuit benches now simulate the drawn core extracted, with its wiring capacitance. A sign-off run of the design as it stood (24 bias, 15 precharge and 6 settle cycles, commit bb2d235) gave the figures below on the extracted core.
+
+| Row                 | tt      | slow    | fast    |
+|---------------------|---------|---------|---------|
+| wakeup_settle       | 0.135 % | 5.39 %  | 0.30 %  |
+| wakeup_settle_200n  | 3.19 %  | 31.7 %  | 54.3 %  |
+| wakeup_settle_50u   | 0.041 % | 4.76 %  | 0.33 %  |
+| wakeup_ready        | 4.75 us | 4.75 us | 4.75 us |
+
+The extracted core carries 5.6 pF of wiring capacitance. Most of it sits on the bias lines (PB 0.75 pF, NS 0.41 pF, NB 0.38 pF, NC 0.30 pF) and on the states (0.30 and 0.28 pF against 8.67 pF). The drains of the level shifts (CS) carry 0.16 and 0.17 pF, which adds 13 % to their 1.2 pF. Every node that feeds the states was saved in hand runs of the sign-off run folders, with zero-volt sources in series with the conveyor's output and the feedback element, and compared with its final value at every phase edge.
+
+### Sense node lifted by the supply ramp
+
+The 200 nA run at the fast corner showed the cause of the large 200 nA errors. In power-down the compensation capacitor CC of the conveyor's servo has its Z plate held at VDD, so the 1 us supply ramp couples about 2 uA into CGG. The one-unit keep-alive device MKA (0.15 x 3 um) could not sink that current, so CGG followed the supply to 0.97 V at 1 us and the common gate charged the source's 2 pF. SENSE rose to 0.83 V at fast, 0.74 V at tt and 0.64 V at slow, and when PD fell at 3 us it was still at 599, 525 and 498 mV, because only the 200 nA of the source discharges it.
+
+After the release the servo held CGG at 0.16 to 0.2 V, so the common gate and its replica were off and the servo's tail ran on its 8 nA floor alone. SENSE crossed 0.4 V at 4.7 us, CGG then climbed at about 60 mV/us, and SENSE undershot to 243 mV at 6.5 us, inside the precharge. The conveyor then drew 0.36 uA out of X against 0.24 uA final to recharge the source. At the end of the precharge X, V1 and V2 were 44, 44 and 41 mV low, and at READY SENSE was still 87 mV low and the output 54 % high. A bench of the conveyor alone with the same ramp gave the same SENSE levels at 3 us (591, 519 and 498 mV), and without the Z clamp it gave 400, 439 and 462 mV, which confirms the coupling through CC as the cause.
+
+The keep-alive is now six units wide (MKP, MKA and MKS). It sinks the coupled current at a smaller overshoot, and SENSE parks at 0.40 to 0.415 V within 2 us of the ramp.
+
+### Level shifts leaving their parking late at the slow corner
+
+The whole bench at the slow corner showed the same mechanism as the second round, made slower by the extracted wiring. The replica pulled V1 and V2 to within 10 mV of their final values 0.3 us into the precharge. The drains of the level shifts then fell from VDD on one unit of IU at about 0.84 V/us, so 0.75 us into the precharge (6.40 us) CS of the two shifts were still 126 and 154 mV high, B2 and B3 128 and 159 mV high, and the feedback element was off. It reached 1.1 of its final 4.9 uA at 6.6 us. At the end of the precharge (7.15 us) X, V1 and V2 were 1.5, 3.0 and 3.9 mV low and the feedback element carried 4.05 uA, and at READY B3 was 1.74 mV low, which made the output 5.4 % high.
+
+The bias lines were not the cause. NB, PB, IB_CORE and the replica's PBP were within 2 mV of their final values at the start of the precharge, and NS and NC within 6 and 8 mV.
+
+Two cycles were moved from the bias phase to the precharge (22, 18 and 6 cycles), so READY still comes on the 48th clock edge. NS and NC are then 15 and 20 mV low at the start of the precharge, and they settle within 0.75 us, while the level shifts are still leaving their parking, so the shorter bias phase costs no time.
+
+### Attempts, third round
+
+Every run below is on the extracted core. Hand runs used the sign-off run folders with more nodes saved, and conveyor runs a bench of the conveyor alone with the supply ramp and PD held high.
+
+| Attempt | Change | Run | Before | After |
+|---------|--------|-----|--------|-------|
+| 11 | keep-alive eight units (MKP, MKA, MKS 1.2 um wide) | hand, wakeup_200n, tt / slow / fast | 3.19 / 31.7 / 54.3 % | 1.49 / 0.65 / 0.042 % |
+| 12 | as 11, MKA 1.5 um wide | conveyor, tt / slow / fast | SENSE at 3 us 422 / 425 / 408 mV | 403 / 409 / 386 mV |
+| 13 | keep-alive six units (MKP 0.9, MKA 1.12, MKS 0.9 um wide) | signoff sim, wakeup_200n, fast | 54.3 % | 2.37 % |
+| 14 | 24, 16, 6 cycles (READY 4.85 us) | hand, whole, slow | 5.39 % | 3.31 % |
+| 15 | 22, 18, 6 cycles (READY 4.75 us) | hand, whole, slow | 5.39 % | 1.23 % |
+| 16 | 13 and 15 together | signoff sim, every corner | see below | see below |
+
+Attempts 11 and 12 were not kept, because the keep-alive current flows for as long as PD is high. In the conveyor bench at the fast corner it rose from 0.38 uA to 2.2 uA, and with the power bench's 3.37 uA at the fast corner (sign-off run at commit bb2d235) the power-down limit of 5 uA would be exceeded. Six units add about 1.35 uA at the fast corner in that bench.
