@@ -31,7 +31,7 @@ The states, their codes and their outputs are given in the table below. The code
 | READY     | 110  |        | 1       | 0   | 1     | 0    |
 | unused    | 100, 101, 111 | 1 | 0     | 0   | 0     | 1    |
 
-READY rises on the 48th rising clock edge after PD falls, 4.7 us to 4.8 us after the fall. The bias phase is 22 cycles long, because at the slow corner the bias block takes about 1.3 us to start and the core's NB and PB lines about 0.8 us more to reach their levels. The level-shift lines NS and NC are then still up to 20 mV low, and they settle within the first 0.75 us of the precharge, while the level shifts are still leaving their parking. The precharge is 18 cycles long, because the level shifts leave their parking only once the replica has pulled the states down, and their drains then fall on one unit of IU, which takes up to 1 us at the slow corner on the extracted core. The loop must then settle while the replica still holds C1 and C2. The expander and the feedback element turn on within the precharge, so the replica follows X at its operating level and sets the operating state, as the failure note "Output far from final at READY" describes.
+READY rises on the 49th rising clock edge after PD falls, 4.8 us to 4.9 us after the fall, within the 5 us allowed. The bias phase is 22 cycles long, because at the slow corner the bias block takes about 1.3 us to start and the core's NB and PB lines about 0.8 us more to reach their levels. The level-shift lines NS and NC are then still up to 20 mV low, and they settle within the first 0.75 us of the precharge, while the level shifts are still leaving their parking. The precharge is 18 cycles long, because the level shifts leave their parking only once the replica has pulled the states down, and their drains then fall on one unit of IU, which takes up to 1 us at the slow corner on the extracted core. The loop must then settle while the replica still holds C1 and C2. The expander and the feedback element turn on within the precharge, so the replica follows X at its operating level and sets the operating state, as the failure note "Output far from final at READY" describes.
 
 ## 3 Views
 
@@ -57,13 +57,13 @@ The gate-level view is synthesised by Yosys onto the kit cells at the typical Li
 
 ## 4 Verification
 
-The Icarus testbench compares the outputs at every falling clock edge with a reference that counts the clock edges seen with PD low. It runs 600 PD pulses of random length from a fixed seed, including pulses and releases shorter than the synchroniser, PD asserted in every state and runs into READY. It also checks that the outputs are low 1 ns after PD rises, that READY rises 4.7 us to 4.8 us after PD falls, and that the gated clock does not run while PD is high. The reset test starts with every register unknown and PD high, and counts unknown outputs after two cycles. Each unused code is then deposited on the state register. A bench that misses part of its plan stops with an error and prints no figure.
+The Icarus testbench compares the outputs at every falling clock edge with a reference that counts the clock edges seen with PD low. It runs 600 PD pulses of random length from a fixed seed, including pulses and releases shorter than the synchroniser, PD asserted in every state and runs into READY. It also checks that the outputs are low 1 ns after PD rises, that READY rises 4.8 us to 4.9 us after PD falls, and that the gated clock does not run while PD is high. The reset test starts with every register unknown and PD high, and counts unknown outputs after two cycles. Each unused code is then deposited on the state register. A bench that misses part of its plan stops with an error and prints no figure.
 
 `make sequencer` also runs the bench against a reference whose BIAS phase is one cycle short, and fails unless the checker reports failures.
 
 ## 5 Results
 
-The results below come from the schematic. The ready_us rows were taken with the earlier sequence of 8 precharge and 10 settle cycles and have not been repeated. The whole-circuit bench gives 4.75 us at every corner with the present sequence. The gate-level view is simulated as the kit's transistor netlists of the cells with estimated wire loads, with a 10 MHz clock of 1 ns edges through 100 ohm, PD falling at 1 us and 50 fF on each output. The supply current with PD high is taken over six cycles before PD falls, and in READY over ten cycles.
+The results below come from the schematic. The ready_us rows were taken with the earlier sequence of 8 precharge and 10 settle cycles and have not been repeated. The whole-circuit bench gives 4.85 us with the present sequence. The gate-level view is simulated as the kit's transistor netlists of the cells with estimated wire loads, with a 10 MHz clock of 1 ns edges through 100 ohm, PD falling at 1 us and 50 fF on each output. The supply current with PD high is taken over six cycles before PD falls, and in READY over ten cycles.
 
 | Figure                        | View       | Typical | Fast    |
 |-------------------------------|------------|---------|---------|

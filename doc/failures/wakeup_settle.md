@@ -122,7 +122,7 @@ The whole bench at the slow corner showed the same mechanism as the second round
 
 The bias lines were not the cause. NB, PB, IB_CORE and the replica's PBP were within 2 mV of their final values at the start of the precharge, and NS and NC within 6 and 8 mV.
 
-Two cycles were moved from the bias phase to the precharge (22, 18 and 6 cycles), so READY still comes on the 48th clock edge. NS and NC are then 15 and 20 mV low at the start of the precharge, and they settle within 0.75 us, while the level shifts are still leaving their parking, so the shorter bias phase costs no time.
+The bias phase was shortened by two cycles and the precharge lengthened by three (22, 18 and 6 cycles), so READY comes on the 49th clock edge, 4.85 us after PD falls in the benches. NS and NC are then 15 and 20 mV low at the start of the precharge, and they settle within 0.75 us, while the level shifts are still leaving their parking, so the shorter bias phase costs no time.
 
 ### Attempts, third round
 
@@ -134,7 +134,7 @@ Every run below is on the extracted core. Hand runs used the sign-off run folder
 | 12 | as 11, MKA 1.5 um wide | conveyor, tt / slow / fast | SENSE at 3 us 422 / 425 / 408 mV | 403 / 409 / 386 mV |
 | 13 | keep-alive six units (MKP 0.9, MKA 1.12, MKS 0.9 um wide) | signoff sim, wakeup_200n, fast | 54.3 % | 2.37 % |
 | 14 | 24, 16, 6 cycles (READY 4.85 us) | hand, whole, slow | 5.39 % | 3.31 % |
-| 15 | 22, 18, 6 cycles (READY 4.75 us) | hand, whole, slow | 5.39 % | 1.23 % |
+| 15 | 22, 18, 6 cycles (READY 4.85 us) | hand, whole, slow | 5.39 % | 1.23 % |
 | 16 | 13 and 15 together | signoff sim, every corner | see below | see below |
 
 Attempts 11 and 12 were not kept, because the keep-alive current flows for as long as PD is high. In the conveyor bench at the fast corner it rose from 0.38 uA to 2.2 uA, and with the power bench's 3.37 uA at the fast corner (sign-off run at commit bb2d235) the power-down limit of 5 uA would be exceeded. Six units add about 1.35 uA at the fast corner in that bench.
