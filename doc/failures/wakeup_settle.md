@@ -138,3 +138,16 @@ Every run below is on the extracted core. Hand runs used the sign-off run folder
 | 16 | 13 and 15 together | signoff sim, every corner | see below | see below |
 
 Attempts 11 and 12 were not kept, because the keep-alive current flows for as long as PD is high. In the conveyor bench at the fast corner it rose from 0.38 uA to 2.2 uA, and with the power bench's 3.37 uA at the fast corner (sign-off run at commit bb2d235) the power-down limit of 5 uA would be exceeded. Six units add about 1.35 uA at the fast corner in that bench.
+
+The figures of attempt 16, the design as it stands, from `signoff sim` on the extracted core are given in the table below. The rows at tt and fast other than the 200 nA run at fast have not been run with this design.
+
+| Row                 | tt      | slow    | fast    |
+|---------------------|---------|---------|---------|
+| wakeup_settle       | not run | 1.23 %  | not run |
+| wakeup_settle_200n  | not run | 2.05 %  | 2.45 %  |
+| wakeup_settle_50u   | not run | 0.69 %  | not run |
+| wakeup_ready        |         | 4.85 us | 4.85 us |
+
+### What is left
+
+The 200 nA rows at slow and fast still miss by about 0.5 %. The eight-unit keep-alive of attempt 11 met them, and at the fast corner the six-unit one leaves SENSE undershooting to 0.35 V before PD falls, because MKP lifts CGG against CC more slowly. A keep-alive that sinks the coupled current without drawing more in steady power-down, or a Z clamp that does not follow the ramp, would remove the trade. The power-down current, conveyor_dc, conveyor_ac and the sense_node row of the dc bench have not been rerun with the wider keep-alive.
