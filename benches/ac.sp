@@ -18,12 +18,12 @@ XDUT  vdd  0    sense out pd clk ready shelt
 set num_threads=1
 
 * operating point
-* Newton's method, then source stepping; where both fail (the extracted
-* core at the slow corner), the end of a 100 us transient from zero with
-* the supply on, as a power-up reaches it. ngspice's default 10 us left the
-* bias-line filters and the conveyor's servo still moving, so that point
-* was no DC solution.
-optran 1 0 1 200n 100u 0
+* Newton's method, gmin stepping, source stepping, and where all fail
+* (the extracted core at the slow corner) the end of a 100 us transient
+* from zero with the supply on, as a power-up reaches it. ngspice's default
+* 10 us left the bias-line filters and the conveyor's servo still moving,
+* so that point was no DC solution.
+optran 1 1 1 200n 100u 0
 set wr_singlescale
 foreach cur 200n 1u 3u 10u 30u
   alter ISRC dc = $cur

@@ -43,9 +43,9 @@ IIs2   0     b3    dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 
-* operating point as in the ac bench: Newton, source stepping, then a
-* settled 100 us transient from zero
-optran 1 0 1 200n 100u 0
+* operating point as in the ac bench: Newton, gmin stepping, source
+* stepping, then a settled 100 us transient from zero
+optran 1 1 1 200n 100u 0
 set names  = ( bia   srv   cmp fb s1  s2  )
 set anodes = ( loopa servo x   x  b2f b3f )
 set bnodes = ( loopb cgg   xb  fb b2  b3  )

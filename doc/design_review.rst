@@ -333,10 +333,11 @@ it answers and against the cases that it could open.
        servo moving (SENSE 86 mV off at 200 nA, cutoffs of 0.11 to
        0.49 MHz).
      - blocks
-     - The dc, ac and noise benches take the operating point by Newton's
-       method, then source stepping, then a 100 us transient from zero
-       with the supply on (doc/failures/dc_operating_point.md).
-     - dc (sense_node row), ac and noise on the extracted core
+     - The dc, ac, noise and loop benches take the operating point by
+       Newton's method, gmin stepping and source stepping, then a 100 us
+       transient from zero with the supply on
+       (doc/failures/dc_operating_point.md).
+     - dc (sense_node row), ac, noise and loop on the extracted core
      - run
    * - CR4
      - At slow the level shifts were still parked through most of an
