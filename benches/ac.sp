@@ -25,9 +25,10 @@ set num_threads=1
 * so that point was no DC solution.
 optran 1 1 1 200n 100u 0
 set wr_singlescale
+
+* each ac solves its own operating point
 foreach cur 200n 1u 3u 10u 30u
   alter ISRC dc = $cur
-  op
   ac dec 50 1e4 3e7
   let response = v(out)
   wrdata ac_{$cur}.dat response

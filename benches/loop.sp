@@ -46,14 +46,15 @@ set wr_singlescale
 * operating point as in the ac bench: Newton, gmin stepping, source
 * stepping, then a settled 100 us transient from zero
 optran 1 1 1 200n 100u 0
+
 set names  = ( bia   srv   cmp fb s1  s2  )
 set anodes = ( loopa servo x   x  b2f b3f )
 set bnodes = ( loopb cgg   xb  fb b2  b3  )
 set points = ( 0 200n 50u )
 
+* each ac solves its own operating point
 foreach point $points
   alter ISRC dc = $point
-  op
   foreach index 1 2 3 4 5 6
     set name = $names[$index]
     set anode = $anodes[$index]
