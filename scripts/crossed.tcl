@@ -78,14 +78,14 @@ set crossed::shown {
 }
 
 # Words printed beside a figure that has no target. The bias benches take
-# their iu figures from IB_CORE, which the bias block builds from five units.
+# their iu figures from IB_CORE, which the bias block builds from two units.
 set crossed::notes {
     bias_dc {
-        iu_ua            "IB_CORE, five units of IU"
+        iu_ua            "IU, IB_CORE over its two units"
     }
     startup {
-        iu_ua            "IB_CORE, five units of IU"
-        iu_peak_ua       "IB_CORE, five units of IU"
+        iu_ua            "IB_CORE, two units of IU"
+        iu_peak_ua       "IB_CORE, two units of IU"
     }
 }
 

@@ -21,9 +21,10 @@ NB and PB reach their gates through rppd resistors (400 kohm and 100 kohm) into 
 | 2       | rppd filters of 200 and 100 kohm on lines made from several units                               | 3.57 at tt             |
 | 3       | as 2 with 50 and 25 kohm, for faster recovery after the bias phase                              | 4.27 at tt, not kept   |
 | 4       | as 2, NB from two units through 400 kohm (keeps the bias start-up within its row)               | 3.60 / 4.49 / 2.8      |
+| 5       | larger integrator and log-element followers and sinks (doc/gain_mismatch_contributors.md), extracted core | 3.52 / 4.30 / 2.69 |
 
 A line filter is not free in band: its resistor adds kT/C of noise, about 20 uV on a 10 pF line, which is as large as the unfiltered diode's own noise over 1 MHz. It helps here only because that noise lies below the pole, where IU noise cancels.
 
 ## What is left
 
-The table of contributors in doc/noise_contributors.md shows the remaining noise spread over the elements: the log elements' level-shift sources, the NS reference, and integrator 2's level shift. The level-shift sources have only 0.1 V across them at the fast corner and 200 nA, so they cannot be lengthened. Doubling the current of integrator 2's follower and sink, or raising IU with C1 and C2 scaled to keep the cutoff, are the next steps and have not been tried. The row stays open in signoff/pending.
+The table of contributors in doc/noise_contributors.md shows the remaining noise spread over the elements: the log elements' level-shift sources, the NS reference, and integrator 2's level shift. The level-shift sources have only 0.1 V across them at the fast corner and 200 nA, so they cannot be lengthened. Doubling the current of integrator 2's follower and sink, or raising IU with C1 and C2 scaled to keep the cutoff, are the next steps and have not been tried. Attempt 5 comes from the sign-off run of the extracted core that the README names. The row stays open in signoff/pending.
