@@ -43,8 +43,8 @@ IIs2   0     b3    dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 
-* operating point as in the ac bench: Newton, gmin stepping, source
-* stepping, then a settled 100 us transient from zero
+* operating point, with a settled 100 us transient from zero as the last
+* resort (doc/failures/dc_operating_point.md)
 optran 1 1 1 200n 100u 0
 
 set names  = ( bia   srv   cmp fb s1  s2  )

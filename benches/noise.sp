@@ -19,12 +19,8 @@ XDUT  vdd  0    sense out pd clk ready shelt
 .control
 set num_threads=1
 
-* operating point
-* Newton's method, gmin stepping, source stepping, and where all fail
-* (the extracted core at the slow corner) the end of a 100 us transient
-* from zero with the supply on, as a power-up reaches it. ngspice's default
-* 10 us left the bias-line filters and the conveyor's servo still moving,
-* so that point was no DC solution.
+* operating point, with a settled 100 us transient from zero as the last
+* resort (doc/failures/dc_operating_point.md)
 optran 1 1 1 200n 100u 0
 op
 noise v(out) ISRC dec 20 1e3 1e6
