@@ -71,7 +71,7 @@ set crossed::shown {
     }
     seq_gates {
         ready_us         {{max 5 "limit wakeup_ready"}
-                          {window 4.4 4.5 "block: READY on the 45th clock edge after PD falls"}}
+                          {window 4.8 4.9 "block: READY on the 49th clock edge after PD falls"}}
         idd_off_ua       {{max 0.5 "block: power-down share of the sequencer"}}
         idd_on_ua        {}
     }

@@ -182,10 +182,10 @@ foreach {corner sense} {hot 3.5 cold 31.25} {
     write_file [file join $runs conveyor_dc.$corner.status] "0\n"
     write_file [file join $runs conveyor_dc.$corner.time] "2.0 1.5 0.5\n"
 }
-write_file [file join $runs seq_gates.hot.out]    "seq_gates hot: ready_us=4.43, idd_off_ua=0.4, idd_on_ua=2.3\n"
+write_file [file join $runs seq_gates.hot.out]    "seq_gates hot: ready_us=4.83, idd_off_ua=0.4, idd_on_ua=2.3\n"
 write_file [file join $runs seq_gates.hot.status] "0\n"
 write_file [file join $runs seq_gates.hot.time]   "180 170 10\n"
-write_file [file join $runs seq_gates.cold.out]    "seq_gates cold: ready_us=4.43, idd_off_ua=0.4, idd_on_ua=2.3\n"
+write_file [file join $runs seq_gates.cold.out]    "seq_gates cold: ready_us=4.83, idd_off_ua=0.4, idd_on_ua=2.3\n"
 write_file [file join $runs seq_gates.cold.status] "0\n"
 
 foreach {corner x out} {hot 0.88147..1.0386 0.0020912..0.45 cold 0.52..1.0386 0.0020912..0.50276} {
@@ -219,8 +219,8 @@ check "record: one failed run"            [expr {$failed_runs == 1}]
 check "record: sense met at hot"          [string match "*3.5 met*31.25 missed*" [row $lines conveyor_dc sense_err_mv]]
 check "record: commit named"              [expr {[lindex $lines 1] eq "Design at commit 3995640-dirty."}]
 check "record: no target, no verdict"     [expr {[string first met [row $lines conveyor_dc cgg_max_v]] < 0}]
-check "record: failed run written"        [string match "*4.43 met*failed*" [row $lines seq_gates ready_us]]
-check "record: READY window after 44 cycles" [string match "*4.4 to 4.5*4.43 met*failed*" [row $lines seq_gates ready_us 1]]
+check "record: failed run written"        [string match "*4.83 met*failed*" [row $lines seq_gates ready_us]]
+check "record: READY window after 48 cycles" [string match "*4.8 to 4.9*4.83 met*failed*" [row $lines seq_gates ready_us 1]]
 check "record: highest OUT judged"        [string match "*<= 0.5*0.45 met*0.5028 missed*" [row $lines core_dc out_v]]
 check "record: lowest X judged"           [string match "*>= 0.55*0.8815 met*0.52 missed*" [row $lines core_dc x_v]]
 check "record: gain error met"            [string match "*4.217 met*4.217 met*" [row $lines core_dc gain_err_pct]]
