@@ -26,23 +26,23 @@ PD, CLK -> [sequencer] -> bias_en, pre, ready
 
 ## 2 Results
 
-The table below gives each row of the specification as judged by `signoff run signoff/shelt.toml` at commit bdcc97d, whose circuits and benches this landing carries unchanged (ngspice 45, IHP SG13G2 models, run by hand before the clean-clone CI run). Every figure comes from the schematic: the core is drawn and extracted, but the whole-circuit benches still simulate its schematic, which carries no wire loads since the core was drawn (see 2.1 and signoff/pending). The dc row is the worst of 16 fixed-seed mismatch samples at each corner, with the nominal value in brackets; every other figure is the worst over its sweep. Rows marked open are listed in signoff/pending with their reason.
+The table below gives each row of the specification as judged by `signoff run signoff/shelt.toml` at commit 7094a91 (ngspice 45, IHP SG13G2 models, run by hand before the clean-clone CI run, figures from its report.json). Every figure of the dc, ac, noise, loop, latch, whole, wakeup and power benches comes from the whole circuit with the drawn core extracted (wiring capacitance, signoff/shelt_core.toml) and the other blocks as schematics; the start-up figure comes from the bias block's schematic. The dc row is the worst of the nominal run and 16 fixed-seed mismatch samples at each corner, and every other figure is the worst over its sweep. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | tt | slow | fast | State |
 |-----|-------|----|------|------|-------|
-| DC transfer error, worst of 16 samples (nominal) | 15 % | 15.3 % (3.6 %) | 15.9 % (5.3 %) | 13.8 % (5.1 %) | open |
-| Sense node error | 25 mV | 3.6 mV | 8.2 mV | 7.8 mV | met |
-| Lowest cutoff, 1 to 30 uA | 0.7 MHz | 0.953 MHz | 0.707 MHz | 1.211 MHz | met |
-| Highest cutoff, 1 to 30 uA | 1.3 MHz | 1.040 MHz | 0.832 MHz | 1.304 MHz | open |
-| Cutoff shift, 1 to 30 uA | 15 % | 9.1 % | 17.7 % | 7.7 % | open |
-| Input-referred noise, 1 kHz to 1 MHz at 1 uA | 3 nA | 3.60 nA | 4.49 nA | 2.82 nA | open |
-| Gain error at 100 kHz, whole circuit | 15 % | 1.8 % | 3.3 % | 4.9 % | met |
-| Power-down to READY | 5 us | 4.45 us | 4.45 us | 4.45 us | met |
-| Output error at READY, 10 uA | 2 % | 0.38 % | 5.2 % | 0.01 % | open |
-| Supply current at 10 uA | 450 uA | 209 uA | | | met |
-| Power-down current, clock running | 5 uA | (0.82 uA) | | 3.29 uA | met |
-| Lowest phase margin of every loop | 45 deg | 67.9 deg | 67.7 deg | 59.3 deg | met |
-| Bias start-up to 2 % | 1.5 us | 1.14 us | 1.46 us | 0.98 us | met |
+| DC transfer error, worst of 16 samples and nominal | 15 % | 8.2 % | 8.1 % | 8.8 % | met |
+| Sense node error | 25 mV | 2.3 mV | 4.5 mV | 3.4 mV | met |
+| Lowest cutoff, 1 to 30 uA | 0.7 MHz | 0.906 MHz | 0.737 MHz | 1.143 MHz | met |
+| Highest cutoff, 1 to 30 uA | 1.3 MHz | 0.989 MHz | 0.800 MHz | 1.222 MHz | met |
+| Cutoff shift, 1 to 30 uA | 15 % | 9.1 % | 8.6 % | 6.9 % | met |
+| Input-referred noise, 1 kHz to 1 MHz at 1 uA | 3 nA | 3.52 nA | 4.30 nA | 2.69 nA | open |
+| Gain error at 100 kHz, whole circuit | 15 % | 0.22 % | 2.1 % | 3.7 % | met |
+| Power-down to READY | 5 us | 4.85 us | 4.85 us | 4.85 us | met |
+| Output error at READY, 10 uA | 2 % | 0.09 % | 0.46 % | 0.34 % | met |
+| Supply current at 10 uA | 450 uA | SUPPLY_TT | | | SUPPLY_STATE |
+| Power-down current, clock running | 5 uA | | | 4.88 uA | met |
+| Lowest phase margin of every loop | 45 deg | 62.0 deg | 60.1 deg | 57.7 deg | met |
+| Bias start-up to 2 % | 1.5 us | 1.14 us | 1.27 us | 1.04 us | met |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | | met |
 | Model cutoff against transistors | 10 % | | | | open, model not built |
 | Sequencer flow slack and violations | 0 | | | | open, flow not built |
@@ -51,16 +51,16 @@ The project's own rows, from the same run, are below.
 
 | Row | Limit | tt | slow | fast | State |
 |-----|-------|----|------|------|-------|
-| Peaking of the closed-loop response, 200 nA to 30 uA | 0.5 dB | 1.43 dB | 1.26 dB | 1.49 dB | open |
-| Output error at READY, 200 nA | 2 % | 21.9 % | 12.8 % | 43.6 % | open |
-| Output error at READY, 50 uA | 2 % | 0.74 % | 10.5 % | 0.08 % | open |
-| Output 15 us after a start with the compressor starved | 15 % | 3.6 % | 5.3 % | 4.7 % | met |
+| Peaking of the closed-loop response, 200 nA to 30 uA | 0.5 dB | 2.00 dB | 1.72 dB | 1.82 dB | open |
+| Output error at READY, 200 nA | 2 % | 0.86 % | 1.01 % | 2.62 % | open |
+| Output error at READY, 50 uA | 2 % | 0.06 % | 0.34 % | 0.32 % | met |
+| Output 15 us after a start with the compressor starved | 15 % | 2.6 % | 3.3 % | 4.1 % | met |
 
-The whole bench also prints each bias line's settling time after PD falls; the bias phase ends 2.6 us after the fall. In that run NB, PB, NS, NC and the replica's PBP settled in 1.34 / 1.66 / 2.23 / 2.18 / 1.07 us at tt, 1.78 / 2.26 / 2.83 / 2.77 / 1.39 us at slow and 1.23 / 1.41 / 3.15 / 3.15 / 0.93 us at fast. The blocks' shortest benches at six crossings of supply, temperature and process are recorded by `make crossed` in runs/crossed.txt; the misses there are the core's output above 0.5 V at 50 uA, VSET at the temperature extremes and the sequencer's power-down current. The design review record is doc/design_review.rst, and each design failure has a note in doc/failures/.
+The blocks' shortest benches at six crossings of supply, temperature and process are recorded by `make crossed` in runs/crossed.txt (schematic core); the one miss left there is the sequencer's share of the power-down current. The design review record is doc/design_review.rst, and each design failure has a note in doc/failures/.
 
 ### 2.1 Drawn core
 
-The translinear core (compressor, both integrators, expander with the feedback element and the load, bias lines, C1 and C2) is drawn by layout/shelt_core.tcl from the kit's device generators and checked by `signoff run signoff/shelt_core.toml`: zero DRC errors in the kit's KLayout deck, an LVS match of the core and of its element and load cells, extraction with wiring capacitance, the core's gain at 1 uA on the extracted netlist, and a planted layout fault (the compressor element's collector and base straps swapped), which LVS catches. The core measures 662.8 x 249.6 um (165,438 um2, loosely packed) with 5.6 pF of extracted wiring capacitance; the picture is doc/shelt_core_layout.png. In a hand run of signoff/shelt.toml with the extracted core listed, the figures at tt and fast followed the schematic's (highest cutoff 1.220 MHz at fast), while single operating points at the slow corner fell into the bias block's zero-current state, so the whole-circuit benches stay on the schematic for now.
+The translinear core (compressor, both integrators, expander with the feedback element and the load, bias lines, C1 and C2) is drawn by layout/shelt_core.tcl from the kit's device generators and checked by `signoff run signoff/shelt_core.toml`: zero DRC errors in the kit's KLayout deck, an LVS match of the core and of its element and load cells, extraction with wiring capacitance, the core's gain at 1 uA on the extracted netlist, and a planted layout fault (the compressor element's collector and base straps swapped), which LVS catches. The core measures 683.2 x 261.5 um (178,640 um2, loosely packed) with 6.0 pF of extracted wiring capacitance in its netlist; the picture is doc/shelt_core_layout.png. signoff/shelt.toml lists the core with its layout, so every whole-circuit bench simulates the extracted core. Its operating points are taken by Newton's method, gmin and source stepping, and where all fail by a settled 100 us transient from zero with the supply on (doc/failures/dc_operating_point.md).
 
 ## 3 Use
 
