@@ -39,7 +39,7 @@ The table below gives each row of the specification as judged by `signoff run si
 | Gain error at 100 kHz, whole circuit | 15 % | 0.22 % | 2.1 % | 3.7 % | met |
 | Power-down to READY | 5 us | 4.85 us | 4.85 us | 4.85 us | met |
 | Output error at READY, 10 uA | 2 % | 0.09 % | 0.46 % | 0.34 % | met |
-| Supply current at 10 uA | 450 uA | SUPPLY_TT | | | SUPPLY_STATE |
+| Supply current at 10 uA | 450 uA | 224 uA | | | met |
 | Power-down current, clock running | 5 uA | | | 4.88 uA | met |
 | Lowest phase margin of every loop | 45 deg | 62.0 deg | 60.1 deg | 57.7 deg | met |
 | Bias start-up to 2 % | 1.5 us | 1.14 us | 1.27 us | 1.04 us | met |
