@@ -6,9 +6,11 @@
 * ---------------------------------------------------------------------------
 * Common gate and replica
 * ---------------------------------------------------------------------------
-* 30 fingers of 2 um keep CGG at 0.83 V for 50 uA at the slow corner
-XMCG   X     CGG   SENSE VSS  sg13_lv_nmos w=60u  l=0.5u ng=30 ad=11.4p  as=12p    pd=71.4u ps=76u     $ 2 um fingers, see replica
-XMCR   rr    CGG   SENSE VSS  sg13_lv_nmos w=2u   l=0.5u ng=1  ad=0.68p  as=0.68p  pd=4.68u ps=4.68u   $ one finger, 1/31 of the input
+* 10 fingers of 2 um hold CGG at 0.89 V for 50 uA at the slow corner. The
+* gate-drain overlap couples X into CGG, and its share of the filter's
+* peaking at 200 nA falls to about a third from 60 um to 20 um of width.
+XMCG   X     CGG   SENSE VSS  sg13_lv_nmos w=20u  l=0.5u ng=10 ad=3.8p   as=4.5p   pd=23.8u ps=28.5u   $ 2 um fingers
+XMCR   rr    CGG   SENSE VSS  sg13_lv_nmos w=0.67u l=0.5u ng=1 ad=0.23p  as=0.23p  pd=2.02u ps=2.02u   $ one third of a finger, 1/31 of the input
 XMSR   rr    PD    rd    VDD  sg13_lv_pmos w=1u   l=0.13u      ad=0.34p  as=0.34p  pd=2.68u ps=2.68u   $ 1.6 uA at 0.55 V of gate drive
 
 * ---------------------------------------------------------------------------
