@@ -83,9 +83,9 @@ XMCG is 20u/0.5u in ten fingers and XMCR is 0.67u/0.5u. The table below gives th
 | Lowest cutoff        | 0.7 MHz | 0.906 MHz | 0.907 MHz | 0.737 MHz   | 0.737 MHz  | 1.143 MHz   | 1.144 MHz  |
 | Highest cutoff       | 1.3 MHz | 0.989 MHz | 0.979 MHz | 0.800 MHz   | 0.792 MHz  | 1.222 MHz   | 1.218 MHz  |
 | Cutoff shift         | 15 %    | 9.12 %    | 7.91 %    | 8.62 %      | 7.46 %     | 6.93 %      | 6.46 %     |
-| Lowest phase margin  | 45 deg  | LOOP_TT_BEFORE | 58.6 deg  | 60.1 deg    | 57.4 deg   | 57.7 deg    | 59.2 deg   |
+| Lowest phase margin  | 45 deg  | 62.0 deg  | 58.6 deg  | 60.1 deg    | 57.4 deg   | 57.7 deg    | 59.2 deg   |
 
-The lowest margin is that of the compressor loop, at ISRC = 0 at tt and slow and at 200 nA at fast. The conveyor's servo loop crosses at 82 kHz against 41 kHz at slow, with 122 degrees. At slow the dc bench's worst transfer error over its 16 mismatch samples is unchanged at 8.11 %, and its nominal sense-node error is 5.03 mV against 4.49 mV. The largest sense-node error among the mismatch samples, which the row does not judge, rose from 24.50 mV to 24.97 mV.
+The lowest margin is that of the compressor loop, at ISRC = 0 at tt and slow and at 200 nA at fast. The conveyor's servo loop crosses at 82 kHz against 41 kHz at slow, with 122 degrees. At slow the dc bench's worst transfer error over its 16 mismatch samples is unchanged at 8.11 %, and its nominal sense-node error is 5.03 mV against 4.49 mV. The largest sense-node error among the mismatch samples, which the row does not judge, rose from 24.50 mV to 24.97 mV. The noise bench at tt gives 3.55 nA against 3.52 nA, and that row stays open.
 
 No attempt reaches 0.5 dB, and the row stays open with its best figure of 1.69 dB (fast, 1 uA, extracted core). The largest remaining share is that of the level shifts. Their active diodes in the integrator cell are compensated by 1.2 pF on CS for a crossing near 4 MHz. A crossing several times higher, or a shift taken outside the loop, is the next step. The conveyor's shelf at 200 nA is set by its servo, and the rest of the overlap share by the impedance of CGG at 1 MHz. Without the shares of the level shifts and of XMCG, the split above leaves 0.07 dB at tt on the schematic with the input into X.
 
