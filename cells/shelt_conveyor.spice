@@ -86,21 +86,25 @@ XMBD   IB    PD    VSS   VSS  sg13_lv_nmos w=0.15u l=1u        ad=0.051p as=0.05
 * Keep-alive
 * ---------------------------------------------------------------------------
 * In power-down MKA regulates SENSE to its own VGS at the keep-alive current,
-* as a regulated cascode, and the input current still reaches X.
+* as a regulated cascode, and the input current still reaches X. MKL
+* degenerates it, which keeps the parked level within 10 mV over the corners.
+* The switches MKS and MKT sit on the CGG side, because a switch at the
+* source of MKA pulled that source below ground as PD fell, and MKA then
+* drew CGG down by 0.2 to 0.27 V at release.
 XMKP   CGG   pdb   VDD   VDD  sg13_lv_pmos w=0.15u l=20u       ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ 0.17 to 0.38 uA from the rail
-XMKA   CGG   SENSE kd    VSS  sg13_lv_nmos w=0.56u l=9u        ad=0.19p  as=0.19p  pd=1.8u  ps=1.8u    $ SENSE 0.395 to 0.405 V at that current
-XMKS   kd    PD    VSS   VSS  sg13_lv_nmos w=0.3u  l=20u       ad=0.102p as=0.102p pd=1.28u ps=1.28u   $ long source switch
+XMKS   CGG   PD    ka    VSS  sg13_lv_nmos w=0.6u  l=1u        ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMKA   ka    SENSE kd    VSS  sg13_lv_nmos w=0.56u l=9u        ad=0.19p  as=0.19p  pd=1.8u  ps=1.8u    $ SENSE 0.41 to 0.415 V at that current
+XMKL   kd    VDD   VSS   VSS  sg13_lv_nmos w=0.3u  l=20u       ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Ramp sink: the supply ramp lifts CGG through CC, because Z is held at VDD,
-* with about 2 uA. CK copies the ramp into the diode MKD, and MKR sinks about
-* 0.8 of that current from CGG, so the one-unit keep-alive holds SENSE. No
-* current flows once the supply is steady. MKR is short for a sharper cutoff
-* as the diode's current decays, and MKT opens it in operation, because at
-* 85 C it leaks about 10 nA out of SERVO.
-XCK    VDD   kg    cap_cmim w=16u l=16u                                                                  $ 0.38 pF
+* with about 2 uA. CK copies the ramp into the diode MKD, and MKR sinks a
+* little less than the coupled current from CGG, so the one-unit keep-alive
+* holds SENSE. No current flows once the supply is steady. MKR is short for
+* a sharper cutoff as the diode's current decays.
+XCK    VDD   kg    cap_cmim w=16u l=16u                                                                  $ 0.39 pF
 XMKD   kg    kg    VSS   VSS  sg13_lv_nmos w=0.5u  l=1u        ad=0.17p  as=0.17p  pd=1.68u ps=1.68u
-XMKR   CGG   kg    ks    VSS  sg13_lv_nmos w=2u    l=0.25u     ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
-XMKT   ks    PD    VSS   VSS  sg13_lv_nmos w=1u    l=0.13u     ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+XMKT   CGG   PD    km    VSS  sg13_lv_nmos w=1u    l=0.5u      ad=0.34p  as=0.34p  pd=2.68u ps=2.68u
+XMKR   km    kg    VSS   VSS  sg13_lv_nmos w=2u    l=0.25u     ad=0.68p  as=0.68p  pd=4.68u ps=4.68u
 
 * ---------------------------------------------------------------------------
 * Wire loads
