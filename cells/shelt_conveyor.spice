@@ -93,7 +93,7 @@ XMBD   IB    PD    VSS   VSS  sg13_lv_nmos w=0.15u l=1u        ad=0.051p as=0.05
 * drew CGG down by 0.2 to 0.27 V at release.
 XMKP   CGG   pdb   VDD   VDD  sg13_lv_pmos w=0.15u l=20u       ad=0.051p as=0.051p pd=0.98u ps=0.98u   $ 0.17 to 0.38 uA from the rail
 XMKS   CGG   PD    ka    VSS  sg13_lv_nmos w=0.6u  l=1u        ad=0.204p as=0.204p pd=1.88u ps=1.88u
-XMKA   ka    SENSE kd    VSS  sg13_lv_nmos w=0.56u l=9u        ad=0.19p  as=0.19p  pd=1.8u  ps=1.8u    $ SENSE 0.41 to 0.415 V at that current
+XMKA   ka    SENSE kd    VSS  sg13_lv_nmos w=0.56u l=9u        ad=0.19p  as=0.19p  pd=1.8u  ps=1.8u    $ SENSE 0.41 to 0.42 V at that current
 XMKL   kd    VDD   VSS   VSS  sg13_lv_nmos w=0.3u  l=20u       ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * Ramp sink: the supply ramp lifts CGG through CC, because Z is held at VDD,
