@@ -203,11 +203,12 @@ The figures of attempt 22, the design as it stands, from `signoff sim` on the ex
 
 | Row                 | tt      | slow    | fast    |
 |---------------------|---------|---------|---------|
-| wakeup_settle       |         | 0.46 %  |         |
+| wakeup_settle       | 0.089 % | 0.46 %  | 0.34 %  |
 | wakeup_settle_200n  | 0.36 %  | 1.11 %  | 1.32 %  |
-| wakeup_settle_50u   |         | 0.34 %  |         |
+| wakeup_settle_50u   | 0.057 % | 0.34 %  | 0.32 %  |
 | wakeup_ready        | 4.85 us | 4.85 us | 4.85 us |
-| powerdown           |         |         | 3.98 uA |
+| powerdown           | 0.84 uA |         | 3.98 uA |
+| supply              | 224 uA  |         | 290 uA  |
 | sense_node          |         | 4.49 mV | 2.81 mV |
 
 The conveyor's own benches were run at every corner with this design and with the design at the start of the round. They are compared in the table below (tt / slow / fast).
@@ -226,4 +227,4 @@ In operation MKS and MKT are off with their gates at ground. At the fast corner 
 
 ### What is left
 
-The power-down row at fast is 3.98 uA against the limit of 5 uA. The sign-off run at commit bb2d235 gave 3.37 uA with a one-unit keep-alive, and the core has grown since, so the six-unit keep-alive, which draws 1.32 uA more in conveyor_pd at fast, would have put the row near 5.3 uA (estimate, not run). Any further keep-alive current comes straight out of the remaining margin. The whole bench at 10 uA and wakeup_50u have been run at the slow corner only.
+The power-down row at fast is 3.98 uA against the limit of 5 uA. The sign-off run at commit bb2d235 gave 3.37 uA with a one-unit keep-alive, and the core has grown since, so the six-unit keep-alive, which draws 1.32 uA more in conveyor_pd at fast, would have put the row near 5.3 uA (estimate, not run). Any further keep-alive current comes straight out of the remaining margin. The sense_node row at tt has not been run with this design.
