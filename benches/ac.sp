@@ -19,7 +19,7 @@ set num_threads=1
 
 * operating point, with a settled 100 us transient from zero as the last
 * resort (doc/failures/dc_operating_point.md)
-optran 1 1 1 200n 100u 0
+optran 1 1 1 100n 100u 0
 set wr_singlescale
 
 * each ac solves its own operating point

@@ -26,7 +26,7 @@ set num_threads=1
 
 * operating point, with a settled 100 us transient from zero as the last
 * resort (doc/failures/dc_operating_point.md)
-optran 1 1 1 200n 100u 0
+optran 1 1 1 100n 100u 0
 
 * One sweep in 100 nA steps, so each point starts from its neighbour's
 * solution; independent operating points at each current could leave

@@ -45,7 +45,7 @@ set wr_singlescale
 
 * operating point, with a settled 100 us transient from zero as the last
 * resort (doc/failures/dc_operating_point.md)
-optran 1 1 1 200n 100u 0
+optran 1 1 1 100n 100u 0
 
 set names  = ( bia   srv   cmp fb s1  s2  )
 set anodes = ( loopa servo x   x  b2f b3f )

@@ -21,7 +21,7 @@ set num_threads=1
 
 * operating point, with a settled 100 us transient from zero as the last
 * resort (doc/failures/dc_operating_point.md)
-optran 1 1 1 200n 100u 0
+optran 1 1 1 100n 100u 0
 op
 noise v(out) ISRC dec 20 1e3 1e6
 setplot noise2

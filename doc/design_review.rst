@@ -198,9 +198,13 @@ and the rows still unmet in signoff/pending.
      - The nominal DC error uses the whole budget before mismatch (15 % at
        tt, 16 % at fast).
      - blocks
-     - Cascoded level-shift sinks on a PB-fed stacked-diode reference,
-       expander output cascode, integrator follower 3u/12u, charge units
-       1.7 % wide (doc/failures/core_gain_systematic.md).
+     - Cascoded level-shift sinks whose reference diode is taken from the
+       cascode's drain, so they stay saturated down to 0.18 V at slow;
+       expander output cascode; charge units 1.7 % wide. The devices that
+       set the gain's spread (the elements' followers and sinks) were
+       enlarged from a table of mismatch contributors
+       (doc/gain_mismatch_contributors.md,
+       doc/failures/core_gain_systematic.md).
      - dc bench, nominal and 16 samples at each corner; core_dc
      - run
    * - FC3
@@ -226,12 +230,13 @@ and the rows still unmet in signoff/pending.
      - The cutoff spread over the corners leaves no margin for the drawn
        core's wiring capacitance.
      - threatens
-     - The shift between 1 and 30 uA fell from 11 to 13 % to 7 to 9 % at
-       tt and fast with the accurate level shifts. At slow it rose to 18 %:
-       the level-shift sinks leave their cascode's protection at 30 and
-       50 uA. Not centred yet.
+     - The shift between 1 and 30 uA fell from 11 to 13 % to under 10 %
+       at every corner with the accurate level shifts and the sinks kept
+       saturated at slow. The spread of the cutoff over the corners
+       follows the rppd and MIM corners (fc tracks 1/RC) and stays in the
+       window on the extracted core.
      - ac bench on the extracted core
-     - run; cutoff_shift open
+     - run
    * - FC6
      - Input noise 3.56 / 4.63 / 2.73 nA against 3 nA.
      - threatens
@@ -254,8 +259,12 @@ and the rows still unmet in signoff/pending.
      - threatens
      - The ac bench prints the peaking and the attenuation at twice the
        cutoff at every input; the project row ac_peaking holds 0.5 dB.
-       The peaking is not fixed: its causes are the X pole at low currents
-       and the level shifts' 4 MHz bandwidth (doc/failures/filter_peaking.md).
+       A split with ideal parts at tt puts most of it on the level shifts'
+       4 MHz bandwidth and about 0.4 dB at 200 nA on the conveyor's
+       common-gate overlap from X to CGG. Three attempts are recorded
+       (C1:C2 ratios, the common gate's width); the common gate is now
+       20 um wide, and the peaking stays above 0.5 dB
+       (doc/failures/filter_peaking.md).
      - ac bench
      - run; ac_peaking open
    * - CC
@@ -344,7 +353,21 @@ it answers and against the cases that it could open.
        8-cycle precharge, so the replica set the states before the
        feedback element turned on.
      - threatens
-     - The precharge runs 15 cycles and the settle phase 6; READY rises
-       4.75 us after PD falls (doc/failures/wakeup_settle.md).
+     - The bias phase runs 22 cycles, the precharge 18 and the settle
+       phase 6; READY rises 4.85 us after PD falls
+       (doc/failures/wakeup_settle.md).
      - whole, wakeup_200n and wakeup_50u on the extracted core
-     - run; wakeup rows open
+     - run
+   * - CR5
+     - At 200 nA the supply ramp lifts the conveyor's CGG through its servo
+       capacitor, whose plate Z is held at VDD in power-down, so SENSE was
+       still up to 0.2 V high when PD fell and the servo then drew charge
+       out of X during the precharge (54 % at READY, fast).
+     - threatens
+     - A 0.39 pF MIM capacitor from VDD into a diode, copied out of CGG,
+       takes the ramp's charge only while the supply moves; the keep-alive
+       stays one unit, so the power-down current is not raised, and its
+       switches sit on the CGG side so that PD falling does not pull CGG
+       down (doc/failures/wakeup_settle.md).
+     - wakeup_200n at every corner; power bench (powerdown at fast)
+     - run

@@ -24,4 +24,4 @@ Newton's method and source stepping failed on the extracted netlist (about 700 s
 
 ### Fix
 
-The dc, ac, noise and loop benches set `optran 1 1 1 200n 100u 0`: Newton's method, gmin stepping and source stepping, and where all fail a transient of 100 us from zero with the supply on, as a power-up reaches it. Gmin stepping had been switched off while the bias block still had its zero-current solution, into which it led; with that solution gone it converges at the slow corner where source stepping does not, and it avoids the transient, which failed with too small a timestep near the VSET network's PNP in the loop bench. The core nodesets of the ac, noise and loop benches were removed. At the slow corner and 1 uA the extracted core's NB then equals NBD within 0.03 mV, and SENSE, NB and PB agree with the schematic core's within 0.1 mV. A state off the working one would still show in the dc bench's sense_node row.
+The dc, ac, noise and loop benches set `optran 1 1 1 100n 100u 0`: Newton's method, gmin stepping and source stepping, and where all fail a transient of 100 us from zero with the supply on, as a power-up reaches it. Gmin stepping had been switched off while the bias block still had its zero-current solution, into which it led; with that solution gone it converges at the slow corner where source stepping does not, and it avoids the transient, which failed with too small a timestep near the VSET network's PNP in the loop bench. The core nodesets of the ac, noise and loop benches were removed. At the slow corner and 1 uA the extracted core's NB then equals NBD within 0.03 mV, and SENSE, NB and PB agree with the schematic core's within 0.1 mV. The transient's step is 100 ns: with 200 ns it failed with too small a timestep on one mismatch sample at the slow corner. A state off the working one would still show in the dc bench's sense_node row.
