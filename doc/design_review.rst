@@ -187,13 +187,14 @@ and the rows still unmet in signoff/pending.
        22.2 uA at READY.
      - blocks
      - Lines made from several units of IU (NB 2, PB 8, NS and NC 2), the
-       replica's PBP from 4 and kept biased, the bias phase 24 cycles; the
-       line filters are shorted in the bias phase and the precharge
-       (doc/failures/wakeup_settle.md). The whole bench prints each
-       line's settling time after PD falls; at slow and fast NS settles
-       0.2 to 0.5 us after the bias phase ends.
+       replica's PBP from 4 and kept biased; the line filters are shorted
+       in the bias phase and the precharge (doc/failures/wakeup_settle.md).
+       The whole bench prints each line's settling time after PD falls;
+       NS and NC settle within the precharge, up to 0.5 us after the
+       22-cycle bias phase ends, and the output error at READY is met at
+       10 uA and 50 uA at every corner.
      - whole bench (NAME_settle_us); wakeup_200n and wakeup_50u
-     - run; wakeup rows open
+     - run; wakeup_settle_200n open at slow
    * - FC2
      - The nominal DC error uses the whole budget before mismatch (15 % at
        tt, 16 % at fast).

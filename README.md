@@ -26,23 +26,23 @@ PD, CLK -> [sequencer] -> bias_en, pre, ready
 
 ## 2 Results
 
-The table below gives each row of the specification as judged by `signoff run signoff/shelt.toml` at commit 7094a91 (ngspice 45, IHP SG13G2 models, run by hand before the clean-clone CI run, figures from its report.json). Every figure of the dc, ac, noise, loop, latch, whole, wakeup and power benches comes from the whole circuit with the drawn core extracted (wiring capacitance, signoff/shelt_core.toml) and the other blocks as schematics; the start-up figure comes from the bias block's schematic. The dc row is the worst of the nominal run and 16 fixed-seed mismatch samples at each corner, and every other figure is the worst over its sweep. Rows marked open are listed in signoff/pending with their reason.
+The table below gives each row of the specification as judged by `signoff run signoff/shelt.toml` at commit 0ddd2f3 (ngspice 45, IHP SG13G2 models, run by hand before the clean-clone CI run, figures from its report.json). Every figure of the dc, ac, noise, loop, latch, whole, wakeup and power benches comes from the whole circuit with the drawn core extracted (wiring capacitance, signoff/shelt_core.toml) and the other blocks as schematics; the start-up figure comes from the bias block's schematic. In that run one dc operating point (slow, sample 1) failed, so the dc row at slow is taken from `signoff sim signoff/shelt.toml dc --corner slow` at 153e988, whose only change is that operating point's transient step. The dc row is the worst of the nominal run and 16 fixed-seed mismatch samples at each corner, and every other figure is the worst over its sweep. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | tt | slow | fast | State |
 |-----|-------|----|------|------|-------|
-| DC transfer error, worst of 16 samples and nominal | 15 % | 8.2 % | 8.1 % | 8.8 % | met |
-| Sense node error | 25 mV | 2.3 mV | 4.5 mV | 3.4 mV | met |
-| Lowest cutoff, 1 to 30 uA | 0.7 MHz | 0.906 MHz | 0.737 MHz | 1.143 MHz | met |
-| Highest cutoff, 1 to 30 uA | 1.3 MHz | 0.989 MHz | 0.800 MHz | 1.222 MHz | met |
-| Cutoff shift, 1 to 30 uA | 15 % | 9.1 % | 8.6 % | 6.9 % | met |
-| Input-referred noise, 1 kHz to 1 MHz at 1 uA | 3 nA | 3.52 nA | 4.30 nA | 2.69 nA | open |
-| Gain error at 100 kHz, whole circuit | 15 % | 0.22 % | 2.1 % | 3.7 % | met |
+| DC transfer error, worst of 16 samples and nominal | 15 % | 8.4 % | 11.8 % | 9.7 % | met |
+| Sense node error | 25 mV | 2.1 mV | 5.0 mV | 3.3 mV | met |
+| Lowest cutoff, 1 to 30 uA | 0.7 MHz | 0.907 MHz | 0.737 MHz | 1.144 MHz | met |
+| Highest cutoff, 1 to 30 uA | 1.3 MHz | 0.979 MHz | 0.792 MHz | 1.220 MHz | met |
+| Cutoff shift, 1 to 30 uA | 15 % | 7.9 % | 7.5 % | 6.6 % | met |
+| Input-referred noise, 1 kHz to 1 MHz at 1 uA | 3 nA | 3.56 nA | 4.37 nA | 2.71 nA | open |
+| Gain error at 100 kHz, whole circuit | 15 % | 0.26 % | 2.1 % | 3.7 % | met |
 | Power-down to READY | 5 us | 4.85 us | 4.85 us | 4.85 us | met |
 | Output error at READY, 10 uA | 2 % | 0.09 % | 0.46 % | 0.34 % | met |
 | Supply current at 10 uA | 450 uA | 224 uA | | | met |
-| Power-down current, clock running | 5 uA | | | 4.88 uA | met |
-| Lowest phase margin of every loop | 45 deg | 62.0 deg | 60.1 deg | 57.7 deg | met |
-| Bias start-up to 2 % | 1.5 us | 1.14 us | 1.27 us | 1.04 us | met |
+| Power-down current, clock running | 5 uA | | | 3.56 uA | met |
+| Lowest phase margin of every loop | 45 deg | 58.7 deg | 57.6 deg | 58.9 deg | met |
+| Bias start-up to 2 % | 1.5 us | 1.15 us | 1.27 us | 1.04 us | met |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | | met |
 | Model cutoff against transistors | 10 % | | | | open, model not built |
 | Sequencer flow slack and violations | 0 | | | | open, flow not built |
@@ -51,12 +51,12 @@ The project's own rows, from the same run, are below.
 
 | Row | Limit | tt | slow | fast | State |
 |-----|-------|----|------|------|-------|
-| Peaking of the closed-loop response, 200 nA to 30 uA | 0.5 dB | 2.00 dB | 1.72 dB | 1.82 dB | open |
-| Output error at READY, 200 nA | 2 % | 0.86 % | 1.01 % | 2.62 % | open |
+| Peaking of the closed-loop response, 200 nA to 30 uA | 0.5 dB | 1.65 dB | 1.47 dB | 1.74 dB | open |
+| Output error at READY, 200 nA | 2 % | 0.25 % | 2.01 % | 1.22 % | open |
 | Output error at READY, 50 uA | 2 % | 0.06 % | 0.34 % | 0.32 % | met |
-| Output 15 us after a start with the compressor starved | 15 % | 2.6 % | 3.3 % | 4.1 % | met |
+| Output 15 us after a start with the compressor starved | 15 % | 2.6 % | 3.3 % | 4.0 % | met |
 
-The blocks' shortest benches at six crossings of supply, temperature and process are recorded by `make crossed` in runs/crossed.txt (schematic core); the one miss left there is the sequencer's share of the power-down current. The design review record is doc/design_review.rst, and each design failure has a note in doc/failures/.
+The whole bench also prints each bias line's settling time after PD falls; the bias phase ends about 2.4 us after the fall, and the line filters stay shorted through the precharge. In that run NB, PB, NS, NC and the replica's PBP settled within 2 % in 1.71 / 1.81 / 2.33 / 2.13 / 0.95 us at tt, 2.14 / 2.41 / 2.84 / 2.60 / 1.12 us at slow and 1.64 / 1.58 / 2.92 / 2.87 / 0.86 us at fast. The blocks' shortest benches at six crossings of supply, temperature and process are recorded by `make crossed` in runs/crossed.txt (schematic core); the one miss left there is the sequencer's share of the power-down current. The design review record is doc/design_review.rst, and each design failure has a note in doc/failures/.
 
 ### 2.1 Drawn core
 
