@@ -7,9 +7,9 @@
 * Supply, clock, power-down and source
 * ---------------------------------------------------------------------------
 * VDD ramps up in 1 us with PD high, PD falls at 3 us with 10 uA flowing,
-* and the 100 kHz, 50% tone starts at 14 us, well after READY; two periods
-* follow, and the second is fitted. The run starts from zero (uic), as a
-* power-up does.
+* and the 100 kHz, 50% tone starts at 14 us, well after READY; the period
+* from 16 us is fitted, after the filter's onset has decayed. The run starts
+* from zero (uic), as a power-up does.
 Vdd   vdd  0    pwl(0 0 1u {vdd})
 VCLK  clkin 0   pulse(0 {vdd} 50n 1n 1n 49n 100n)
 RCLK  clkin clk 100
@@ -30,7 +30,7 @@ XREF  rref 0    vdd shelt_load
 .control
 set num_threads=1
 set wr_singlescale
-tran 2n 34u 0 5n uic
+tran 2n 26u 0 5n uic
 meas tran rload find v(rref) at=10u
 let rload = rload / 100u
 let iout = v(out) / rload

@@ -2,9 +2,10 @@
 # whole_post.tcl  in-band gain error of the whole-circuit run
 # ---------------------------------------------------------------------------
 # Usage: tclsh scripts/whole_post.tcl DIR
-# Fits the 100 kHz tone in DIR/whole_iout.dat over its second period
-# and compares its amplitude with twice the 5 uA input tone. Reads the bias
-# lines in DIR/whole_lines.dat (wr_vecnames, v(NAME) columns) and prints
+# Fits the 100 kHz tone in DIR/whole_iout.dat over one period that starts
+# 2 us after the tone, once the filter's onset has decayed, and compares
+# its amplitude with twice the 5 uA input tone. Reads the bias lines in
+# DIR/whole_lines.dat (wr_vecnames, v(NAME) columns) and prints
 # NAME_settle_us, the time from PD falling until each line stays within 2 %
 # of its value at the end of the run.
 
@@ -12,7 +13,10 @@ source [file join [file dirname [file normalize [info script]]] sinefit.tcl]
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 source [file join [file dirname [file normalize [info script]]] transient.tcl]
 
-namespace eval whole_post {}
+namespace eval whole_post {
+    # fitted period of the tone, which starts at 14 us in benches/whole.sp
+    variable window {16e-6 26e-6}
+}
 
 proc whole_post::gain_error {amplitude} {
     if {![string is double -strict $amplitude] || $amplitude <= 0} {
@@ -46,7 +50,7 @@ if {[info exists argv0] && [file tail $argv0] eq "whole_post.tcl"} {
     }
     if {[catch {
         set samples [sinefit::read_samples [file join [lindex $argv 0] whole_iout.dat] 1]
-        lassign [sinefit::fit $samples 1e5 24e-6 34e-6] amplitude offset
+        lassign [sinefit::fit $samples 1e5 {*}$whole_post::window] amplitude offset
         set error_pct [whole_post::gain_error $amplitude]
         set lines [whole_post::line_settling \
             [wrdata::named [file join [lindex $argv 0] whole_lines.dat]] 3e-6 0.02]

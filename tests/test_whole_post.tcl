@@ -16,12 +16,12 @@ check "garbage fails"         [catch {whole_post::gain_error abc}]
 # the fit of a synthetic output over the bench window
 set samples {}
 set pi [expr {acos(-1)}]
-for {set k 0} {$k <= 17000} {incr k} {
+for {set k 0} {$k <= 13000} {incr k} {
     set time [expr {$k * 2e-9}]
     set value [expr {$time < 14e-6 ? 20e-6 : 20e-6 + 9.5e-6 * sin(2 * $pi * 1e5 * ($time - 14e-6))}]
     lappend samples [list $time $value]
 }
-lassign [sinefit::fit $samples 1e5 24e-6 34e-6] amplitude offset
+lassign [sinefit::fit $samples 1e5 {*}$whole_post::window] amplitude offset
 check "bench window 5% low"   [expr {abs([whole_post::gain_error $amplitude] - 5) < 0.05}]
 
 # settling of two lines to 0.5 V with a 1 us time constant from 3 us: a

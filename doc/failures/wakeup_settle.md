@@ -228,3 +228,46 @@ In operation MKS and MKT are off with their gates at ground. At the fast corner 
 ### What is left
 
 The power-down row at fast is 3.98 uA against the limit of 5 uA. The sign-off run at commit bb2d235 gave 3.37 uA with a one-unit keep-alive, and the core has grown since, so the six-unit keep-alive, which draws 1.32 uA more in conveyor_pd at fast, would have put the row near 5.3 uA (estimate, not run). Any further keep-alive current comes straight out of the remaining margin. The sense_node row at tt has not been run with this design.
+
+## Fifth round
+
+### Failure
+
+wakeup_settle_200n is 2.01 % at slow on the extracted core (`signoff sim signoff/shelt.toml wakeup_200n --corner slow` at commit 99b621e: 471.2 nA at READY against 480.9 nA averaged over 14 to 16 us). The runs below are hand runs of that run folder's deck with more nodes saved; only the sequencer's phase split or the core netlist was changed.
+
+### What the saved nodes show
+
+READY comes on the 49th clock edge after PD falls (3.0 us): the bias phase ends at 5.45 us, the precharge at 7.25 us. In the design as it stands:
+
+| Time    | Output   | X        | V1       | B2        | NB       | Note                              |
+|---------|----------|----------|----------|-----------|----------|-----------------------------------|
+| 5.9 us  | -3.7 nA  | +33 mV   | +48 mV   | +280 mV   |          | B2 and B3 still at VDD            |
+| 6.3 us  | -86 nA   | -64 mV   | -30 mV   | +38 mV    |          | level shifts leave their parking  |
+| 6.6 us  | 1177 nA  | +29 mV   | -9 mV    | -22 mV    |          | expander and feedback turn on     |
+| 7.2 us  | 569 nA   | +2.2 mV  | -2.9 mV  | -4.8 mV   |          | end of the precharge              |
+| 7.85 us | 471 nA   | +0.9 mV  | +2.1 mV  | +1.9 mV   | -0.57 mV | READY                             |
+| 9 us    | 475 nA   | +0.3 mV  | +0.5 mV  | +0.2 mV   | -0.41 mV |                                   |
+| 12 us   | 479 nA   | +0.1 mV  | +0.2 mV  | +0.1 mV   | -0.13 mV |                                   |
+
+Voltages are from their mean over 15 to 16 us. Two effects add:
+
+1. The level shifts leave their parking about 0.5 to 0.9 us after the precharge starts: their CS nodes, parked at VDD, follow V1 and V2 down on the sink current alone, and B2 and B3 only then fall by 0.28 V. Their fall turns on the expander and the feedback element, and the loop that the precharge closes (X, the replica, V1 and V2, the level shifts, the feedback element, X) rings at 200 nA until the precharge ends, so the states are set a few millivolts off.
+2. NB is caught low when its filter reopens at the end of the precharge. In the run of attempt 24 below, with NBD saved too, NBD was still 0.5 mV low from the ring when the precharge ended, and the bypass switch's channel charge stepped NB down by another 0.48 mV. NB then relaxes with the filter's time constant of about 3.5 us, and the output follows at about 2.5 to 3 % per millivolt of NB (the ratio of output error to NB error from 9 to 12 us, in both runs).
+
+### Attempts, fifth round
+
+Hand runs at slow, 200 nA, extracted core of commit 99b621e.
+
+| Attempt | Change | Before | After |
+|---------|--------|--------|-------|
+| 23 | dummy switches of half width with the complementary gate beside each precharge bypass switch of NB and PB (added to the extracted netlist) | 2.01 % | 2.65 %; the step of NB at the end of the precharge fell from -0.48 to -0.27 mV |
+| 24 | phase split 26 / 14 / 6 cycles (bias / precharge / settle) | 2.01 % | 1.24 % |
+| 25 | phase split 24 / 16 / 6 | 2.01 % | 3.02 % |
+| 26 | phase split 27 / 13 / 6 | 2.01 % | 8.63 % |
+| 27 | phase split 28 / 12 / 6 | 2.01 % | 12.73 % |
+
+With every split the level shifts leave their parking about 0.5 to 0.9 us into the precharge, and the figure moves by several percent from one split to the next, because READY falls on the ring of the precharge loop. A split that passes at one corner is a chosen point, so none was kept.
+
+### What is left
+
+The row stays open at 2.01 % (slow), with 0.25 % at tt and 1.22 % at fast. A fix needs core devices and layout: level shifts whose CS nodes park near their operating level, or a sink boosted through the first cycles of the precharge, so that B2 and B3 settle early in the precharge; and a bypass switch on NB whose charge is cancelled.
