@@ -8,13 +8,15 @@
 * ---------------------------------------------------------------------------
 * The sequencer is its synthesised netlist of kit cells, simulated as
 * transistors on the same VDD, so its clock and leakage current count.
-* PD stays high for 3 us with the clock running, then falls; READY rises
-* near 7.75 us.
+* The run starts from the power-down operating point. PD stays high for
+* 1 us with the clock running (its current is averaged over the last three
+* cycles), then falls; READY rises near 5.85 us, and the current in
+* operation is averaged over the ten cycles from 6.5 us.
 Vdd   vdd  0    {vdd}
 VCLK  clkin 0   pulse(0 {vdd} 50n 1n 1n 49n 100n)
 RCLK  clkin clk 100
 CCLK  clk  0    50f
-VPD   pdin 0    pwl(0 {vdd} 3u {vdd} 3.002u 0)
+VPD   pdin 0    pwl(0 {vdd} 1u {vdd} 1.002u 0)
 RPD   pdin pd   1k
 CPD   pd   0    50f
 ISRC  src  0    10u
@@ -26,12 +28,12 @@ XDUT  vdd  0    sense out pd clk ready shelt
 
 .control
 set num_threads=1
-tran 2n 10u 0 5n
+tran 2n 7.5u 0 5n
 let ivdd = -i(Vdd)
 let iin = i(VSNS)
 let icore = ivdd - iin
-meas tran ipd avg icore from=2u to=3u
-meas tran ion avg icore from=9u to=10u
+meas tran ipd avg icore from=0.7u to=1u
+meas tran ion avg icore from=6.5u to=7.5u
 let ipd_ua = ipd * 1e6
 let idd_ua = ion * 1e6
 echo "ipd_ua = $&ipd_ua"

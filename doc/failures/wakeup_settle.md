@@ -251,7 +251,7 @@ READY comes on the 49th clock edge after PD falls (3.0 us): the bias phase ends 
 
 Voltages are from their mean over 15 to 16 us. Two effects add:
 
-1. The level shifts leave their parking about 0.5 to 0.9 us after the precharge starts: their CS nodes, parked at VDD, follow V1 and V2 down on the sink current alone, and B2 and B3 only then fall by 0.28 V. Their fall turns on the expander and the feedback element, and the loop that the precharge closes (X, the replica, V1 and V2, the level shifts, the feedback element, X) rings at 200 nA until the precharge ends, so the states are set a few millivolts off.
+1. The level shifts leave their parking about 0.5 to 0.9 us after the precharge starts: their CS nodes, parked at VDD, follow V1 and V2 down on the sink current alone, and B2 and B3 only then fall by 0.28 V. In a run of the same deck with CS1 and CS2 saved, both fell from 1.08 V at 5.45 us at about 0.75 V/us and reached 0.35 V at 6.5 us, and B2 and B3 left VDD once CS had come within a follower's VGS of them, near 5.9 us. Their fall turns on the expander and the feedback element, and the loop that the precharge closes (X, the replica, V1 and V2, the level shifts, the feedback element, X) rings at 200 nA until the precharge ends, so the states are set a few millivolts off.
 2. NB is caught low when its filter reopens at the end of the precharge. In the run of attempt 24 below, with NBD saved too, NBD was still 0.5 mV low from the ring when the precharge ended, and the bypass switch's channel charge stepped NB down by another 0.48 mV. NB then relaxes with the filter's time constant of about 3.5 us, and the output follows at about 2.5 to 3 % per millivolt of NB (the ratio of output error to NB error from 9 to 12 us, in both runs).
 
 ### Attempts, fifth round
