@@ -24,6 +24,7 @@ set num_threads=1
 optran 1 1 1 100n 100u 0
 op
 noise v(out) ISRC dec 20 1e3 1e6
+wrdata noise_density.dat noise1.inoise_spectrum
 setplot noise2
 let in_rms = inoise_total * 1e9
 let out_rms = onoise_total * 1e6
