@@ -11,7 +11,7 @@ SEQ          := build/seq
 SEQ_RTL      := rtl/shelt_sequencer.sv
 SEQ_PORTS    := VDD VSS CLK PD BIAS_EN PRE PRE_N READY PARK_N
 
-.PHONY: build layout whole te wakeup crossed tests sequencer seq-vvp seq-gates seq-gates-test
+.PHONY: build layout whole te wakeup crossed tests plots sequencer seq-vvp seq-gates seq-gates-test
 
 # ---------------------------------------------------------------------------
 # Main job and build
@@ -61,6 +61,24 @@ crossed: build
 
 tests:
 	for test in tests/test_*.tcl; do tclsh $$test || exit 1; done
+
+# ---------------------------------------------------------------------------
+# Plots of the datasheet
+# ---------------------------------------------------------------------------
+# RUN is the folder of a finished `signoff run signoff/shelt.toml`, and
+# RUN_NAME names it in each plot's footer. Give RUN_NAME when the folder
+# was not made at the checked-out commit. NOISE is each corner's noise
+# folder with % for the corner, which must hold noise_density.dat.
+RUN        ?= build/signoff/shelt
+RUN_NAME   ?= signoff run signoff/shelt.toml at $(shell git describe --always --dirty)
+NOISE      ?= $(RUN)/spec/noise/%
+NOISE_NAME ?= $(RUN_NAME)
+
+plots:
+	tclsh scripts/plot.tcl ac     "$(RUN)"   doc/shelt_ac.png     "$(RUN_NAME)"
+	tclsh scripts/plot.tcl dc     "$(RUN)"   doc/shelt_dc.png     "$(RUN_NAME)"
+	tclsh scripts/plot.tcl noise  "$(NOISE)" doc/shelt_noise.png  "$(NOISE_NAME)"
+	tclsh scripts/plot.tcl wakeup "$(RUN)"   doc/shelt_wakeup.png "$(RUN_NAME)"
 
 # ---------------------------------------------------------------------------
 # Layout: the element and load cells, then the core that places them, one Magic
