@@ -85,6 +85,17 @@ set frame [plot::chart $png {
     }
 }]
 set image [read_png $png]
+set channel [open $png rb]
+set bytes [read $channel]
+close $channel
+binary scan [string range $bytes end-3 end] H8 iend_crc
+check "PNG signature"               [expr {[string range $bytes 0 7] eq "\x89PNG\r\n\x1a\n"}]
+check "IEND chunk and its CRC"      [expr {[string range $bytes end-7 end-4] eq "IEND" && $iend_crc eq "ae426082"}]
+set broken [file join $folder broken.png]
+set channel [open $broken wb]
+puts -nonewline $channel [string replace $bytes 100 100 [format %c [expr {([scan [string index $bytes 100] %c] + 1) % 256}]]]
+close $channel
+fails "corrupted PNG is caught"     {read_png $broken} "chunk IDAT of *broken.png has a bad CRC"
 check "frame of a 640 x 400 chart"  [expr {$frame eq {72 32 616 336}}]
 check "image is 640 x 400"          [expr {[dict get $image width] == 640 && [dict get $image height] == 400}]
 check "y = 2 on row 275"            [expr {[at $image 500 275] == $red}]
@@ -94,6 +105,7 @@ check "x = 2.5 on column 208"       [expr {[at $image 208 200] == $green}]
 check "x = 2.5 not on column 344"   [expr {[at $image 344 200] != $green && [at $image 206 200] != $green}]
 check "frame corner drawn"          [expr {[at $image 72 336] == $black && [at $image 616 32] == $black}]
 check "outside the frame is white"  [expr {[at $image 630 200] == $white}]
+check "PNG rows in drawing order"   [expr {[plot::pixel 500 275] == [at $image 500 275] && [plot::pixel 208 200] == [at $image 208 200]}]
 set footer_rows [lrange [dict get $image pixels] [expr {388 * 640}] [expr {396 * 640 - 1}]]
 check "footer in the last rows"     [expr {[lsearch $footer_rows [plot::colour grey]] >= 0}]
 
