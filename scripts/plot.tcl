@@ -620,7 +620,8 @@ proc plot::write_png {path} {
 namespace eval plot {
     variable corners {tt blue slow red fast green}
 
-    # input currents of the dc bench's transfer_err_pct lines, in order
+    # Input currents of the dc bench's transfer_err_pct lines, in order. The
+    # bench prints no current, so this list must follow benches/dc.sp.
     variable dc_currents {200e-9 500e-9 1e-6 3e-6 10e-6 20e-6 30e-6 50e-6}
 }
 
