@@ -887,10 +887,13 @@ if {[info exists argv0] && [file tail $argv0] eq "plot.tcl"} {
         exit 1
     }
     lassign $argv kind source out name
-    if {[catch {plot::${kind}_chart $source $out $name} message]} {
+
+    # A failed chart leaves an earlier picture of that name as it was.
+    if {[catch {plot::${kind}_chart $source $out.part $name} message]} {
         puts stderr "plot: $message"
-        file delete $out
+        file delete $out.part
         exit 1
     }
+    file rename -force $out.part $out
     puts "$out [file size $out] bytes"
 }

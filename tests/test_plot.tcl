@@ -186,8 +186,17 @@ check "dc chart from the command line" [expr {!$status && [file exists $out]}]
 # a garbled, a short and a missing run fail and leave no picture
 scratch run/spec/dc/slow_sample_1/run.log "transfer_err_pct = 1.2x\n"
 fails "garbled figure"               {plot::dc_data $run} "line 1 of *slow_sample_1/run.log gives transfer_err_pct as '1.2x', not a number"
+set channel [open $out rb]
+set good [read $channel]
+close $channel
 set status [catch {exec tclsh $script dc $run $out "run at nokit"} message]
-check "garbled run exits 1, no PNG"  [expr {$status && ![file exists $out]}]
+set channel [open $out rb]
+set kept [read $channel]
+close $channel
+check "garbled run exits 1"          [expr {$status && [string match "*plot: line 1 of*" $message]}]
+check "earlier picture kept"         [expr {$kept eq $good && ![file exists $out.part]}]
+set status [catch {exec tclsh $script dc $run [file join $folder new.png] "run at nokit"} message]
+check "garbled run writes no PNG"    [expr {$status && ![file exists [file join $folder new.png]]}]
 scratch run/spec/dc/slow_sample_1/run.log [dc_log {1 2 3 4 5 6 7}]
 fails "seven currents"               {plot::dc_data $run} "*gives transfer_err_pct 7 times, expected 8"
 scratch run/spec/dc/slow_sample_1/run.log [dc_log $low]
