@@ -17,7 +17,7 @@ The ten largest devices are listed below as shares of the output noise power. Th
 | xcore.xint2.xts.xmf        | follower of integrator 2's level shift         | 5.0   | 5.5     |
 | xcore.xint2.xts.xm0        | output device of integrator 2's level shift    | 3.8   | 4.3     |
 | xcore.xmr                  | NS reference diode                             | 3.4   | 3.5     |
-| xcore.xexp.xrl.xrl         | 5 kohm rppd load                               | 3.3   | below 3 |
+| xcore.xexp.xrl.xrl         | rppd load, 5 kohm then (4.4 kohm now)          | 3.3   | below 3 |
 | xbias.xmv                  | VSET source of the bias block                  | 3.1   | below 3 |
 | xcore.xint2.xms            | sink of integrator 2's level shift             | 3.1   | 3.3     |
 | xcore.xrpb                 | PB line filter resistor                        | below 3 | 3.1   |
