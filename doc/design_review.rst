@@ -372,3 +372,19 @@ it answers and against the cases that it could open.
        down (doc/failures/wakeup_settle.md).
      - wakeup_200n at every corner; power bench (powerdown at fast)
      - run
+   * - CR6
+     - At 200 nA and slow the level shifts still leave their parking 0.5 to
+       0.9 us into the 18-cycle precharge, because their CS nodes, parked
+       at VDD, follow the precharged states down on the sink current alone.
+       Their release starts a ring of the loop that the precharge closes,
+       and READY falls on it (2.01 % at READY against 2 %). The NB line is
+       also caught low when its filter reopens.
+     - threatens
+     - None kept. Five phase splits moved the figure between 1.24 and
+       12.7 %, so a split that passes at one corner is a chosen point, and
+       half-width dummy switches on the NB and PB bypass made it 2.65 %
+       (doc/failures/wakeup_settle.md, fifth round). A fix needs level
+       shifts whose CS nodes park near their operating level and a
+       cancelled bypass charge, both in the drawn core.
+     - wakeup_200n at every corner
+     - open
