@@ -16,19 +16,21 @@ module shelt(VDD, VSS, SENSE, OUT, PD, CLK, READY);
     // -----------------------------------------------------------------------
     // Parameters
     // -----------------------------------------------------------------------
-    parameter real vset     = 0.4     from (0:inf);    // sense node set point (V)
-    parameter real rin      = 100     from (0:inf);    // conveyor input resistance (ohm)
-    parameter real imin     = 1e-9    from (0:inf);    // input floor (A)
-    parameter real cx       = 10e-15  from (0:inf);    // compressor node (F)
-    parameter real iu       = 1.5e-6  from (0:inf);    // unitary current (A)
-    parameter real c        = 9.1e-12 from (0:inf);    // state capacitance (F)
-    parameter real vti      = 0.039   from (0:inf);    // integrator element slope at IU (V)
-    parameter real vtl      = 0.033   from (0:inf);    // log element slope (V)
-    parameter real rs       = 0       from [0:inf);    // log element departure (ohm)
-    parameter real gain_err = 0       from (-1:inf);   // DC gain error of the output
-    parameter real rl       = 4.4e3   from (0:inf);    // output load (ohm)
-    parameter real sw       = 0       from [0:inf);    // white input noise (A^2/Hz)
-    parameter real kf       = 0       from [0:inf);    // flicker input noise (A^2)
+    // Defaults are the typical corner's fit; the model bench writes the
+    // fit of each corner as a model card.
+    parameter real vset     = 0.4       from (0:inf);    // sense node set point (V)
+    parameter real rin      = 100       from (0:inf);    // conveyor input resistance (ohm)
+    parameter real imin     = 1e-9      from (0:inf);    // input floor (A)
+    parameter real cx       = 10e-15    from (0:inf);    // compressor node (F)
+    parameter real iu       = 1.501e-6  from (0:inf);    // unitary current (A)
+    parameter real c        = 9.078e-12 from (0:inf);    // state capacitance (F)
+    parameter real vti      = 0.03930   from (0:inf);    // integrator element slope at IU (V)
+    parameter real vtl      = 0.03045   from (0:inf);    // log element slope (V)
+    parameter real rs       = 500.7     from [0:inf);    // log element departure (ohm)
+    parameter real gain_err = 0.01784   from (-1:inf);   // DC gain error of the output
+    parameter real rl       = 4395      from (0:inf);    // output load (ohm)
+    parameter real sw       = 9.12e-24  from [0:inf);    // white input noise (A^2/Hz)
+    parameter real kf       = 7.70e-20  from [0:inf);    // flicker input noise (A^2)
 
     real vdd, en, isense, iin, ic, is, vc, ia1, ia2, iout;
 

@@ -49,7 +49,7 @@ proc bench::main {} {
     }
 
     # element laws; the log law is fitted from the elements' current at
-    # 1 uA input up, because leakage bends it below that at the hot corner
+    # 1 uA input up, since it bends away below that at the fast corner
     bench::run element [list ".param iu = $iu"] {element.dat}
     set law_currents {}
     set law_vebs {}
@@ -113,8 +113,9 @@ proc bench::main {} {
     # -----------------------------------------------------------------------
     # Model
     # -----------------------------------------------------------------------
-    # A negative departure cannot be solved for the expander's current, so
-    # it is clamped to zero and printed as fitted.
+    # A negative departure would leave the expander's equation without a
+    # single solution at high current, so the model gets zero; the fitted
+    # value is printed.
     set card [bench::path model_card.spice]
     model::write_file $card [join [list ".param vdd = $::env(SIGNOFF_VDD)" \
         [format ".model shelt_fit shelt iu=%.6e c=%.6e vti=%.6e vtl=%.6e rs=%.6e gain_err=%.6e rl=%.6e sw=%.6e kf=%.6e" \

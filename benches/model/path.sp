@@ -1,7 +1,8 @@
 * path.sp  whole front end at 1 uA: response and input noise
 * ---------------------------------------------------------------------------
-* The operating point is seeded from the block runs; without that, Newton,
-* gmin and source stepping all fail on this circuit at the slow corner.
+* The operating point is seeded from the block runs. From zero, Newton's
+* method and gmin stepping fail on this circuit, and at the slow corner
+* source stepping fails too and the transient fallback takes a minute.
 Vdd    vdd      0        {vdd}
 Vpd    pdin     0        0
 Rpd    pdin     pd       1k
