@@ -321,6 +321,7 @@ proc model::run_deck {template folder includes extra outputs} {
     set lines [split [string trimright [read $channel]] \n]
     close $channel
     set name [file rootname [file tail $template]]
+    set folder [file normalize $folder]
 
     set text [lindex $lines 0]
     foreach include $includes {
@@ -374,6 +375,7 @@ proc model::model_folder {folder osdi} {
 # run in folder; the first 10 us are left to settle and four periods fitted
 proc model::thd_run {folder card freq dc amplitude} {
     variable decks
+    set folder [file normalize $folder]
     lassign [model::thd_window $freq 10e-6 4] tstart tstop step
     set extra [list ".param thd_dc = $dc thd_amplitude = $amplitude thd_freq = $freq" \
         ".tran $step $tstop 0 $step"]

@@ -72,6 +72,11 @@ set linear [model::thd_run $folder [card plain {}] 100e3 10e-6 5e-6]
 set slopes [model::thd_run $folder [card slopes {vtl 0.0325}] 100e3 10e-6 5e-6]
 set departure [model::thd_run $folder [card departure {rs 450}] 100e3 10e-6 5e-6]
 check "linear filter"            [expr {$linear < -85}]
+set cwd [pwd]
+cd [file dirname $folder]
+set relative [model::thd_run [file tail $folder] [card plain {}] 100e3 10e-6 5e-6]
+cd $cwd
+check "folder named relatively"  [near $relative $linear 1e-6]
 check "slope mismatch distorts"  [expr {$slopes > $linear + 15}]
 check "departure distorts"       [expr {$departure > $linear + 15}]
 
