@@ -201,7 +201,8 @@ proc model::thd_dbc {samples freq tstart tstop {count 5}} {
 }
 
 # Window of a distortion run at freq: from the first whole period after
-# settle, periods long, with steps of a thousandth of a period. Returns
+# settle, periods long. Steps of 1/4000 of a period put the floor of a
+# linear model near -97 dBc; at 1/1000 it is near -87 dBc. Returns
 # {tstart tstop step}.
 proc model::thd_window {freq settle periods} {
     model::check_numbers "THD window" [list $freq $settle $periods]
@@ -210,7 +211,7 @@ proc model::thd_window {freq settle periods} {
     }
     set period [expr {1.0 / $freq}]
     set tstart [expr {ceil($settle / $period - 1e-9) * $period}]
-    return [list $tstart [expr {$tstart + $periods * $period}] [expr {$period / 1000}]]
+    return [list $tstart [expr {$tstart + $periods * $period}] [expr {$period / 4000}]]
 }
 
 # ---------------------------------------------------------------------------

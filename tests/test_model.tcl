@@ -155,7 +155,7 @@ fails "THD, one harmonic"     {model::thd_dbc [tone 0.04 1e-4 3e-5] 1e5 10e-6 50
 lassign [model::thd_window 1e5 10e-6 4] tstart tstop
 check "window aligned"        [expr {[near $tstart 10e-6 1e-15] && [near $tstop 50e-6 1e-15]}]
 check "window rounds up"      [near [lindex [model::thd_window 1e5 12e-6 4] 0] 20e-6 1e-15]
-check "window step"           [near [lindex [model::thd_window 1e4 10e-6 4] 2] 1e-7 1e-18]
+check "window step"           [near [lindex [model::thd_window 1e4 10e-6 4] 2] 2.5e-8 1e-18]
 fails "window, no frequency"  {model::thd_window 0 10e-6 4} "bad THD window*"
 
 # ---------------------------------------------------------------------------

@@ -71,7 +71,7 @@ check "flicker raises noise"     [near [expr {$noise / sqrt(1e-23 * 999e3 + 1e-1
 set linear [model::thd_run $folder [card plain {}] 100e3 10e-6 5e-6]
 set slopes [model::thd_run $folder [card slopes {vtl 0.0325}] 100e3 10e-6 5e-6]
 set departure [model::thd_run $folder [card departure {rs 450}] 100e3 10e-6 5e-6]
-check "linear filter"            [expr {$linear < -85}]
+check "linear filter"            [expr {$linear < -90}]
 set cwd [pwd]
 cd [file dirname $folder]
 set relative [model::thd_run [file tail $folder] [card plain {}] 100e3 10e-6 5e-6]

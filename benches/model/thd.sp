@@ -1,8 +1,8 @@
 * thd.sp  distortion run of the Verilog-A model
 * ---------------------------------------------------------------------------
 * A sine of thd_amplitude on thd_dc at thd_freq; the .tran card comes with
-* the parameters. Tolerances are tight because the harmonics lie 70 to
-* 90 dB under the fundamental.
+* the parameters. Tolerances are tight because the harmonics lie 60 to
+* 100 dB under the fundamental.
 Vdd    vdd      0        {vdd}
 Vpd    pdin     0        0
 Rpd    pdin     pd       1k
