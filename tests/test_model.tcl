@@ -194,4 +194,11 @@ check "top cell drops includes" [expr {[string first ".include" $cell] < 0}]
 fails "unended top cell"      {model::top_cell [file join $cases model_top_unended.spice]} "*no complete subcircuit shelt"
 fails "missing top cell"      {model::top_cell [file join $cases no_such.spice]} "cannot read*"
 
+# ---------------------------------------------------------------------------
+# Bench outside signoff
+# ---------------------------------------------------------------------------
+unset -nocomplain env(SIGNOFF_DIR)
+set status [catch {exec tclsh [file join $root scripts model_bench.tcl] 2>@1} message]
+check "bench without its folder fails" [expr {$status && [string match "*SIGNOFF_DIR is not set*" $message]}]
+
 finish

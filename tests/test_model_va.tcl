@@ -104,6 +104,23 @@ if {!$failed} {
 }
 
 # ---------------------------------------------------------------------------
+# Distortion record
+# ---------------------------------------------------------------------------
+source [file join $root scripts model_thd.tcl]
+set thd::frequencies {100e3 300e3}
+set thd::depths {50}
+lassign [thd::sweep [card plain {}] [file join $folder sweep]] lines failed
+check "record header"            [string match "depth_pct*100k*300k" [lindex $lines 1]]
+check "record row"               [regexp {^50\s+-\d+\.\d\s+-\d+\.\d$} [lindex $lines 2]]
+check "record has no failure"    [expr {$failed == 0 && [llength $lines] == 3}]
+set garbled [file join $folder garbled.spice]
+model::write_file $garbled ".param vdd = 1.2\n.model shelt_fit shelt iu="
+lassign [thd::sweep $garbled [file join $folder sweep]] lines failed
+check "failed points recorded"   [expr {$failed == 2 && [string match "50*failed*failed" [lindex $lines 2]]}]
+check "failures listed"          [string match "failed: 50 % at 100000 Hz: *" [lindex $lines 3]]
+fails "record, missing card"     {thd::sweep [file join $folder no_such.spice] [file join $folder sweep]} "cannot read*"
+
+# ---------------------------------------------------------------------------
 # Bad inputs
 # ---------------------------------------------------------------------------
 fails "missing model"            {model::model_folder $folder [file join $root build no_such.osdi]} "*is missing, run make model"

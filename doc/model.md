@@ -118,7 +118,7 @@ The model's cutoff lies below the transistors' at every corner. By their sizes t
 
 A planted fault, tests/cases/bias_rb_short.patch, draws the six RB segments of the bias block 19.8 um long instead of 29.8 um. IU rises by half, the fit carries it into the model, and model_fc_window fails at tt and fast (1.59 MHz at fast). The fault is an entry of signoff/shelt.toml and runs under the faults check of `signoff run`.
 
-tests/test_model.tcl checks the fits and figures against known answers and bad inputs, and tests/test_model_va.tcl checks the compiled model against the cutoff formula, the DC gain, its noise and its power-down.
+tests/test_model.tcl checks the fits and figures against known answers and bad inputs, and tests/test_model_va.tcl checks the compiled model against the cutoff formula, the DC gain, its noise and its power-down, and the distortion record with a failing card.
 
 ## 5 Distortion record
 
