@@ -346,7 +346,10 @@ it answers and against the cases that it could open.
      - The dc, ac, noise and loop benches take the operating point by
        Newton's method, gmin stepping and source stepping, then a 100 us
        transient from zero with the supply on
-       (doc/failures/dc_operating_point.md).
+       (doc/failures/dc_operating_point.md). The loop bench finds each
+       input's operating point so once, and seeds its twelve ac runs with
+       the solved node voltages; the seeded point must lie within 0.1 mV
+       of the unseeded one at every node it compares, or the bench fails.
      - dc (sense_node row), ac, noise and loop on the extracted core
      - run
    * - CR4

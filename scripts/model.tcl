@@ -4,17 +4,10 @@
 source [file join [file dirname [file normalize [info script]]] wrdata.tcl]
 source [file join [file dirname [file normalize [info script]]] sinefit.tcl]
 source [file join [file dirname [file normalize [info script]]] acfigures.tcl]
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
 
 namespace eval model {
     variable decks [file join [file dirname [file dirname [file normalize [info script]]]] benches model]
-}
-
-proc model::check_numbers {what values} {
-    foreach value $values {
-        if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
-            error "$what holds '$value', not a number"
-        }
-    }
 }
 
 # ---------------------------------------------------------------------------
@@ -26,7 +19,7 @@ proc model::log_law {currents vebs} {
     if {[llength $currents] != [llength $vebs] || [llength $currents] < 5} {
         error "log law needs five current and VEB pairs or more"
     }
-    model::check_numbers "log law" [concat $currents $vebs]
+    deck::check_numbers "log law" [concat $currents $vebs]
     foreach name {s11 s12 s13 s22 s23 s33 t1 t2 t3} { set $name 0.0 }
     foreach current $currents veb $vebs {
         if {$current <= 0} {
@@ -65,7 +58,7 @@ proc model::local_slope {currents vebs center span} {
     if {$center <= 0 || $span <= 1} {
         error "bad centre $center or span $span"
     }
-    model::check_numbers "local slope" [concat $currents $vebs]
+    deck::check_numbers "local slope" [concat $currents $vebs]
     set limit [expr {log($span) * (1 + 1e-9)}]
     foreach name {n sx sy sxx sxy} { set $name 0.0 }
     foreach current $currents veb $vebs {
@@ -107,7 +100,7 @@ proc model::capacitance {rows} {
         if {[llength $row] != 3} {
             error "capacitance row '$row' is not freq re im"
         }
-        model::check_numbers "capacitance row" $row
+        deck::check_numbers "capacitance row" $row
         lassign $row freq re im
         set norm [expr {$re * $re + $im * $im}]
         if {$freq <= 0 || $norm <= 0} {
@@ -134,7 +127,7 @@ proc model::noise_fit {rows} {
         if {[llength $row] != 2} {
             error "noise row '$row' is not freq density"
         }
-        model::check_numbers "noise row" $row
+        deck::check_numbers "noise row" $row
         lassign $row freq density
         if {$freq <= 0 || $density <= 0} {
             error "noise row '$row' is not positive"
@@ -169,7 +162,7 @@ proc model::noise_fit {rows} {
 
 # Percent error of a cutoff against its reference
 proc model::error_pct {value reference} {
-    model::check_numbers "cutoff" [list $value $reference]
+    deck::check_numbers "cutoff" [list $value $reference]
     if {$reference <= 0 || $value <= 0} {
         error "cutoffs $value and $reference must be positive"
     }
@@ -205,85 +198,13 @@ proc model::thd_dbc {samples freq tstart tstop {count 5}} {
 # linear model near -97 dBc; at 1/1000 it is near -87 dBc. Returns
 # {tstart tstop step}.
 proc model::thd_window {freq settle periods} {
-    model::check_numbers "THD window" [list $freq $settle $periods]
+    deck::check_numbers "THD window" [list $freq $settle $periods]
     if {$freq <= 0 || $settle < 0 || $periods < 1} {
         error "bad THD window: $freq Hz, settle $settle s, $periods periods"
     }
     set period [expr {1.0 / $freq}]
     set tstart [expr {ceil($settle / $period - 1e-9) * $period}]
     return [list $tstart [expr {$tstart + $periods * $period}] [expr {$period / 4000}]]
-}
-
-# ---------------------------------------------------------------------------
-# Operating-point seeds
-# ---------------------------------------------------------------------------
-# .nodeset lines from ngspice's wrnodev file of a block run: nodes inside
-# instance and the nets named in nets are kept, with prefix put before each
-# name, and every other node is dropped; the nets of keep stay as they are.
-proc model::nodeset {path instance nets prefix {keep {}}} {
-    if {![file readable $path]} {
-        error "cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set lines {}
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {$line eq "" || [string index $line 0] eq "*"} {
-            continue
-        }
-        if {![regexp {^\.ic v\(([^()\s]+)\) = (\S+)$} $line -> name value]} {
-            error "$path: unreadable line '$line'"
-        }
-        model::check_numbers "$path node $name" [list $value]
-        if {[string first "$instance." $name] == 0 || $name in $nets} {
-            lappend lines ".nodeset v($prefix$name) = $value"
-        } elseif {$name in $keep} {
-            lappend lines ".nodeset v($name) = $value"
-        }
-    }
-    if {![llength $lines]} {
-        error "$path holds no node of $instance"
-    }
-    return $lines
-}
-
-# ---------------------------------------------------------------------------
-# ngspice results
-# ---------------------------------------------------------------------------
-# The values of an operating-point table written by wrdata under
-# wr_singlescale: one row, whose first column is the plot's scale (the
-# circuit's first node), followed by count values
-proc model::op_values {path count} {
-    lassign [wrdata::read $path 0 1] names rows
-    if {[llength $rows] != 1} {
-        error "$path holds [llength $rows] rows, expected one"
-    }
-    set row [lindex $rows 0]
-    if {[llength $row] != $count + 1} {
-        error "$path holds [expr {[llength $row] - 1}] values, expected $count"
-    }
-    return [lrange $row 1 end]
-}
-
-# Lines "name = value" of a dictionary, in its order
-proc model::figure_lines {figures} {
-    set lines {}
-    dict for {name value} $figures {
-        model::check_numbers $name [list $value]
-        lappend lines "$name = $value"
-    }
-    return $lines
-}
-
-# ---------------------------------------------------------------------------
-# Deck runs
-# ---------------------------------------------------------------------------
-proc model::write_file {path text} {
-    set channel [open $path w]
-    puts $channel $text
-    close $channel
 }
 
 # The subcircuit shelt of the top cell's file, without the file's .include
@@ -311,56 +232,6 @@ proc model::top_cell {path} {
     error "$path holds no complete subcircuit shelt"
 }
 
-# Writes the deck template into folder with the .include lines of includes
-# and the lines of extra after its title, runs ngspice there and checks its
-# log. Each file of outputs must be written by the run.
-proc model::run_deck {template folder includes extra outputs} {
-    if {![file readable $template]} {
-        error "cannot read $template"
-    }
-    set channel [open $template r]
-    set lines [split [string trimright [read $channel]] \n]
-    close $channel
-    set name [file rootname [file tail $template]]
-    set folder [file normalize $folder]
-
-    set text [lindex $lines 0]
-    foreach include $includes {
-        append text "\n.include $include"
-    }
-    foreach line $extra {
-        append text "\n$line"
-    }
-    append text \n[join [lrange $lines 1 end] \n]
-    set deck [file join $folder $name.sp]
-    model::write_file $deck $text
-
-    foreach output $outputs {
-        file delete [file join $folder $output]
-    }
-    set log [file join $folder $name.log]
-    set here [pwd]
-    cd $folder
-    set failed [catch {exec ngspice -b $deck >& $log} message]
-    cd $here
-    if {$failed} {
-        error "$name: ngspice failed ($message), see $log"
-    }
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{^\s*Error\M} {aborted} {[Tt]imestep too small}} {
-        if {[regexp -line -- $pattern $text line]} {
-            error "$name: '[string trim $line]' in $log"
-        }
-    }
-    foreach output $outputs {
-        if {![file exists [file join $folder $output]]} {
-            error "$name: $output was not written, see $log"
-        }
-    }
-}
-
 # Makes folder ready for model runs outside signoff: its own .spiceinit
 # loads the compiled model, and ngspice is pointed at it
 proc model::model_folder {folder osdi} {
@@ -368,7 +239,7 @@ proc model::model_folder {folder osdi} {
         error "$osdi is missing, run make model"
     }
     file mkdir $folder
-    model::write_file [file join $folder .spiceinit] "set num_threads=1\nosdi [file normalize $osdi]"
+    deck::write_file [file join $folder .spiceinit] "set num_threads=1\nosdi [file normalize $osdi]"
     set ::env(SPICE_USERINIT_DIR) [file normalize $folder]
 }
 
@@ -380,7 +251,7 @@ proc model::thd_run {folder card freq dc amplitude} {
     lassign [model::thd_window $freq 10e-6 4] tstart tstop step
     set extra [list ".param thd_dc = $dc thd_amplitude = $amplitude thd_freq = $freq" \
         ".tran $step $tstop 0 $step"]
-    model::run_deck [file join $decks thd.sp] $folder [list $card] $extra {thd.dat}
+    deck::run [file join $decks thd.sp] $folder [list $card] $extra {thd.dat}
     set samples [wrdata::columns [file join $folder thd.dat] {0 1} 1000]
     return [model::thd_dbc $samples $freq $tstart $tstop]
 }

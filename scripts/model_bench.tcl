@@ -15,7 +15,7 @@ namespace eval bench {
 proc bench::run {name extra outputs} {
     variable folder
     variable includes
-    model::run_deck [file join $model::decks $name.sp] $folder $includes $extra $outputs
+    deck::run [file join $model::decks $name.sp] $folder $includes $extra $outputs
 }
 
 proc bench::path {name} {
@@ -42,7 +42,7 @@ proc bench::main {} {
     # -----------------------------------------------------------------------
     # bias block
     bench::run bias {} {bias.dat bias.ns}
-    lassign [model::op_values [bench::path bias.dat] 3] ib_core ib_conv vset
+    lassign [deck::op_values [bench::path bias.dat] 3] ib_core ib_conv vset
     set iu [expr {$ib_core / 2.0}]
     if {$iu <= 0} {
         error "bias block gives no current"
@@ -79,7 +79,7 @@ proc bench::main {} {
         error "core gain $core_gain at 1 uA: the operating point is not the working one"
     }
     set seeds [list ".param ib_core = $ib_core iin = $iin"]
-    lappend seeds {*}[model::nodeset [bench::path core.ns] xcore {} "" {x v1 v2 b2 b3 out ib_core}]
+    lappend seeds {*}[deck::nodeset [bench::path core.ns] xcore {} "" {x v1 v2 b2 b3 out ib_core}]
     bench::run core_cap $seeds {core_v1.dat core_v2.dat}
     set c1 [model::capacitance [wrdata::columns [bench::path core_v1.dat] {0 1 2} 3]]
     set c2 [model::capacitance [wrdata::columns [bench::path core_v2.dat] {0 1 2} 3]]
@@ -93,16 +93,16 @@ proc bench::main {} {
     # Whole path on transistors
     # -----------------------------------------------------------------------
     set top [bench::path shelt_top.spice]
-    model::write_file $top [model::top_cell [file join $::root cells shelt.spice]]
+    deck::write_file $top [model::top_cell [file join $::root cells shelt.spice]]
     set stdcells [file join $::env(PDK_ROOT) $::env(PDK) libs.ref sg13g2_stdcell spice sg13g2_stdcell.spice]
     set seeds [list ".param isrc = $iin" ".include $stdcells" \
         ".include [file join $::root benches include seq_ready.spice]" ".include $top"]
-    lappend seeds {*}[model::nodeset [bench::path bias.ns] xbias \
+    lappend seeds {*}[deck::nodeset [bench::path bias.ns] xbias \
         {bias_en loop ib_core ib_pre ib_conv vset} xdut.]
-    lappend seeds {*}[model::nodeset [bench::path core.ns] xcore {x v1 v2 b2 b3} xdut. {out}]
-    lappend seeds {*}[model::nodeset [bench::path conveyor.ns] xconv {servo} xdut. {sense}]
+    lappend seeds {*}[deck::nodeset [bench::path core.ns] xcore {x v1 v2 b2 b3} xdut. {out}]
+    lappend seeds {*}[deck::nodeset [bench::path conveyor.ns] xconv {servo} xdut. {sense}]
     bench::run path $seeds {path_op.dat path_ac.dat path_noise.dat}
-    lassign [model::op_values [bench::path path_op.dat] 3] path_out path_sense
+    lassign [deck::op_values [bench::path path_op.dat] 3] path_out path_sense
     set expected [expr {($iin + $path_sense / $rsrc) * $rl * $core_gain}]
     if {abs($path_out / $expected - 1) > 0.2} {
         error "whole-path output $path_out V against $expected V: the operating point is not the working one"
@@ -117,12 +117,12 @@ proc bench::main {} {
     # single solution at high current, so the model gets zero; the fitted
     # value is printed.
     set card [bench::path model_card.spice]
-    model::write_file $card [join [list ".param vdd = $::env(SIGNOFF_VDD)" \
+    deck::write_file $card [join [list ".param vdd = $::env(SIGNOFF_VDD)" \
         [format ".model shelt_fit shelt iu=%.6e c=%.6e vti=%.6e vtl=%.6e rs=%.6e gain_err=%.6e rl=%.6e sw=%.6e kf=%.6e" \
             $iu $cap $vti $vtl [expr {max($rs, 0.0)}] [expr {$core_gain / 2 - 1}] $rl $white $flicker]] \n]
     set includes [list $card]
     bench::run model [list ".param isrc = $iin"] {model_op.dat model_ac.dat model_noise.dat}
-    lassign [model::op_values [bench::path model_op.dat] 2] model_out model_sense
+    lassign [deck::op_values [bench::path model_op.dat] 2] model_out model_sense
     set model_gain [expr {$model_out / $rl / ($iin + $model_sense / $rsrc)}]
     set model_fc [acfigures::cutoff [acfigures::read_table [bench::path model_ac.dat]]]
     set in_rms [lindex [wrdata::columns [bench::path model_noise.dat] {1} 1] 0 0]
@@ -145,7 +145,7 @@ proc bench::main {} {
         white_pa           [expr {sqrt($white) * 1e12}] \
         flicker_corner_khz [expr {$white > 0 ? $flicker / $white / 1e3 : 0}] \
         in_rms_na          [expr {$in_rms * 1e9}]]
-    puts [join [model::figure_lines $figures] \n]
+    puts [join [deck::figure_lines $figures] \n]
 }
 
 if {[catch bench::main message]} {

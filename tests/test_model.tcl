@@ -161,28 +161,30 @@ fails "window, no frequency"  {model::thd_window 0 10e-6 4} "bad THD window*"
 # ---------------------------------------------------------------------------
 # Operating-point seeds
 # ---------------------------------------------------------------------------
-set seeds [model::nodeset [file join $cases model_nodes.ns] xcore {x v1} xdut. {out}]
+set seeds [deck::nodeset [file join $cases model_nodes.ns] xcore {x v1} xdut. {out}]
 check "inner node prefixed"   [expr {".nodeset v(xdut.xcore.nb) = 0.397108" in $seeds}]
 check "listed net prefixed"   [expr {".nodeset v(xdut.x) = 0.753189" in $seeds && ".nodeset v(xdut.v1) = 0.751416" in $seeds}]
 check "kept net unchanged"    [expr {".nodeset v(out) = 0.00960266" in $seeds}]
 check "other nodes dropped"   [expr {[llength $seeds] == 5}]
-fails "garbled seeds"         {model::nodeset [file join $cases model_nodes_garbled.ns] xcore {} ""} "*unreadable line*"
-fails "missing seeds"         {model::nodeset [file join $cases no_such.ns] xcore {} ""} "cannot read*"
-fails "no node of instance"   {model::nodeset [file join $cases model_nodes.ns] xbias {} ""} "*holds no node of xbias"
+set every [deck::nodeset [file join $cases model_nodes.ns] * {} ""]
+check "every node kept"       [expr {[llength $every] == 8 && ".nodeset v(vdd) = 1.08" in $every && ".nodeset v(xref.r) = 0.00410001" in $every}]
+fails "garbled seeds"         {deck::nodeset [file join $cases model_nodes_garbled.ns] xcore {} ""} "*unreadable line*"
+fails "missing seeds"         {deck::nodeset [file join $cases no_such.ns] xcore {} ""} "cannot read*"
+fails "no node of instance"   {deck::nodeset [file join $cases model_nodes.ns] xbias {} ""} "*holds no node of xbias"
 
 # ---------------------------------------------------------------------------
 # Tables and figures
 # ---------------------------------------------------------------------------
 set op [scratch op.dat " 1.2000000000e+00  3.0017e-06  1.5012e-06  4.0161e-01 \n"]
-check "op values"             [expr {[model::op_values $op 3] eq {3.0017e-06 1.5012e-06 4.0161e-01}}]
-fails "op, wrong count"       {model::op_values $op 4} "*holds 3 values, expected 4"
+check "op values"             [expr {[deck::op_values $op 3] eq {3.0017e-06 1.5012e-06 4.0161e-01}}]
+fails "op, wrong count"       {deck::op_values $op 4} "*holds 3 values, expected 4"
 set two [scratch two.dat " 1.2 1.0 2.0\n 1.2 1.1 2.1\n"]
-fails "op, two rows"          {model::op_values $two 2} "*holds 2 rows, expected one"
-fails "op, missing"           {model::op_values [file join $cases no_such.dat] 2} "cannot read*"
+fails "op, two rows"          {deck::op_values $two 2} "*holds 2 rows, expected one"
+fails "op, missing"           {deck::op_values [file join $cases no_such.dat] 2} "cannot read*"
 
-set lines [model::figure_lines [dict create fc_mhz 0.95 thd_dbc -70.5]]
+set lines [deck::figure_lines [dict create fc_mhz 0.95 thd_dbc -70.5]]
 check "figure lines in order" [expr {$lines eq {{fc_mhz = 0.95} {thd_dbc = -70.5}}}]
-fails "figure not a number"   {model::figure_lines [dict create fc_mhz nan]} "fc_mhz holds 'nan'*"
+fails "figure not a number"   {deck::figure_lines [dict create fc_mhz nan]} "fc_mhz holds 'nan'*"
 
 # ---------------------------------------------------------------------------
 # Top cell

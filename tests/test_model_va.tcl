@@ -22,16 +22,16 @@ proc card {name parameters} {
         append line " $key=$value"
     }
     set path [file join $folder $name.spice]
-    model::write_file $path ".param vdd = 1.2\n$line"
+    deck::write_file $path ".param vdd = 1.2\n$line"
     return $path
 }
 
 # cutoff, DC gain and input noise of a card, as the model bench reads them
 proc small_signal {card} {
     global folder
-    model::run_deck [file join $model::decks model.sp] $folder [list $card] {".param isrc = 1e-6"} \
+    deck::run [file join $model::decks model.sp] $folder [list $card] {".param isrc = 1e-6"} \
         {model_op.dat model_ac.dat model_noise.dat}
-    lassign [model::op_values [file join $folder model_op.dat] 2] out sense
+    lassign [deck::op_values [file join $folder model_op.dat] 2] out sense
     set gain [expr {$out / 4.4e3 / (1e-6 + $sense / 10e6)}]
     set fc [acfigures::cutoff [acfigures::read_table [file join $folder model_ac.dat]]]
     set noise [lindex [wrdata::columns [file join $folder model_noise.dat] {1} 1] 0 0]
@@ -84,7 +84,7 @@ check "departure distorts"       [expr {$departure > $linear + 15}]
 # Power-down
 # ---------------------------------------------------------------------------
 set deck [file join $folder pd.sp]
-model::write_file $deck [join [list "* power-down of the model" ".include [card plain {}]" \
+deck::write_file $deck [join [list "* power-down of the model" ".include [card plain {}]" \
     "Vdd vdd 0 1.2" "Vpd pd 0 0" "Vclk clk 0 0" "Isrc sense 0 10u" \
     "NDUT vdd 0 sense out pd clk ready shelt_fit" \
     ".control" "set wr_singlescale" "op" "wrdata pd_on.dat v(out) v(ready)" \
@@ -95,8 +95,8 @@ set failed [catch {exec ngspice -b $deck >& [file join $folder pd.log]}]
 cd $cwd
 check "power-down run"           [expr {!$failed}]
 if {!$failed} {
-    lassign [model::op_values [file join $folder pd_on.dat] 2] out_on ready_on
-    lassign [model::op_values [file join $folder pd_off.dat] 2] out_off ready_off
+    lassign [deck::op_values [file join $folder pd_on.dat] 2] out_on ready_on
+    lassign [deck::op_values [file join $folder pd_off.dat] 2] out_off ready_off
     check "output on"            [near $out_on [expr {2 * (10e-6 + 0) * 4.4e3}] 1e-3]
     check "READY high"           [near $ready_on 1.2 1e-3]
     check "output off"           [expr {abs($out_off) < 1e-6}]
@@ -114,7 +114,7 @@ check "record header"            [string match "depth_pct*100k*300k" [lindex $li
 check "record row"               [regexp {^50\s+-\d+\.\d\s+-\d+\.\d$} [lindex $lines 2]]
 check "record has no failure"    [expr {$failed == 0 && [llength $lines] == 3}]
 set garbled [file join $folder garbled.spice]
-model::write_file $garbled ".param vdd = 1.2\n.model shelt_fit shelt iu="
+deck::write_file $garbled ".param vdd = 1.2\n.model shelt_fit shelt iu="
 lassign [thd::sweep $garbled [file join $folder sweep]] lines failed
 check "failed points recorded"   [expr {$failed == 2 && [string match "50*failed*failed" [lindex $lines 2]]}]
 check "failures listed"          [string match "failed: 50 % at 100000 Hz: *" [lindex $lines 3]]
