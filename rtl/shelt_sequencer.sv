@@ -27,6 +27,7 @@ module shelt_sequencer (
   localparam int SETTLE_CYCLES    = 6;
 
   logic       pd_n;
+  logic       sync_clk;
   logic       sync_first;
   logic       released;
   logic       clock_enable;
@@ -37,10 +38,21 @@ module shelt_sequencer (
   // One reset inverter
   assign pd_n = ~pd;
 
+  // Synchroniser clock
+  // The kit cell sg13g2_or2_1 holds the clock high while PD is high, so that
+  // no register and no clock buffer switches in power-down. A release of PD
+  // while CLK is high gives no early edge. PD rising while CLK is low gives
+  // one edge, which meets every register already in reset.
+  sg13g2_or2_1 sync_clock_gate (
+    .X (sync_clk),
+    .A (clk),
+    .B (pd)
+  );
+
   // PD release synchroniser
   // The two stages are the SYNC state: the state register leaves OFF on the
   // third clock edge after PD falls.
-  always_ff @(posedge clk or negedge pd_n)
+  always_ff @(posedge sync_clk or negedge pd_n)
     if (!pd_n) begin
       sync_first <= 1'b0;
       released   <= 1'b0;
@@ -50,14 +62,14 @@ module shelt_sequencer (
     end
 
   // Clock gate
-  // The kit cell sg13g2_lgcp_1 is instantiated here and its own Verilog model
-  // is compiled with this file in Icarus. In OFF only the synchroniser sees
-  // the clock.
+  // The kit cells sg13g2_or2_1 and sg13g2_lgcp_1 are instantiated here and
+  // their own Verilog models are compiled with this file in Icarus. In OFF
+  // only the synchroniser sees the clock.
   assign clock_enable = released | (state != OFF);
 
   sg13g2_lgcp_1 clock_gate (
     .GCLK (gated_clk),
-    .CLK  (clk),
+    .CLK  (sync_clk),
     .GATE (clock_enable)
   );
 

@@ -13,22 +13,25 @@ module shelt_sequencer_cells (
   output logic PARK_N
 );
 
-  logic bias_en, pre, ready, park;
+  // Inner nets
+  // SPICE names are not case-sensitive, so no inner net may share a port's
+  // name in another case.
+  logic seq_bias_en, seq_pre, seq_ready, seq_park;
 
   shelt_sequencer sequencer (
     .clk     (CLK),
     .pd      (PD),
-    .bias_en (bias_en),
-    .pre     (pre),
-    .ready   (ready),
-    .park    (park)
+    .bias_en (seq_bias_en),
+    .pre     (seq_pre),
+    .ready   (seq_ready),
+    .park    (seq_park)
   );
 
   // Output cells
-  sg13g2_buf_2 bias_en_buffer (.X(BIAS_EN), .A(bias_en));
-  sg13g2_buf_2 pre_buffer     (.X(PRE),     .A(pre));
-  sg13g2_inv_1 pre_inverter   (.Y(PRE_N),   .A(pre));
-  sg13g2_buf_4 ready_buffer   (.X(READY),   .A(ready));
-  sg13g2_inv_1 park_inverter  (.Y(PARK_N),  .A(park));
+  sg13g2_buf_2 bias_en_buffer (.X(BIAS_EN), .A(seq_bias_en));
+  sg13g2_buf_2 pre_buffer     (.X(PRE),     .A(seq_pre));
+  sg13g2_inv_1 pre_inverter   (.Y(PRE_N),   .A(seq_pre));
+  sg13g2_buf_4 ready_buffer   (.X(READY),   .A(seq_ready));
+  sg13g2_inv_1 park_inverter  (.Y(PARK_N),  .A(seq_park));
 
 endmodule

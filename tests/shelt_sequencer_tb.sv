@@ -32,7 +32,7 @@ module shelt_sequencer_tb;
   localparam int READY     = 5;
 
   logic clk = 1'b0;
-  logic pd  = 1'b1;
+  logic pd;
   logic bias_en, pre, ready, park;
 
   shelt_sequencer dut (
@@ -118,10 +118,16 @@ module shelt_sequencer_tb;
         fail($sformatf("ready %0d ns after PD fell", $time - pd_fell));
     end
 
-  // Clock gate
-  // The gated clock must stay still while PD is high.
+  // Clock gates
+  // Both gated clocks must stay still while PD is high, but for the one edge
+  // that PD gives them when it rises while CLK is low.
+  time pd_rose = 0;    // ns
+
+  always @(posedge dut.sync_clk)
+    if (comparing && pd && $time != pd_rose) fail("synchroniser clock edge with PD high");
+
   always @(posedge dut.gated_clk)
-    if (comparing && pd) fail("gated clock edge with PD high");
+    if (comparing && pd && $time != pd_rose) fail("gated clock edge with PD high");
 
   // Stimulus helpers
   // PD moves only between clock edges, 7 ns or more away from either edge,
@@ -148,6 +154,7 @@ module shelt_sequencer_tb;
 
   task automatic assert_pd();
     pd_in_phase[phase(edges_low)]++;
+    pd_rose = $time;
     pd = 1'b1;
     #1;
     checks++;
@@ -161,15 +168,18 @@ module shelt_sequencer_tb;
   endtask
 
   // Reset test
-  // The registers start unknown and PD is high from time zero without an
-  // edge. Every output must be known, and every one but park low, once PD
-  // has been high for two cycles.
+  // The registers start unknown and PD rises from unknown to high at time
+  // zero, as it does while the supply ramps. No clock reaches the registers
+  // in power-down, so the RTL takes their reset on that edge, where the kit
+  // flip-flops take it as a level. Every output must be known, and every one
+  // but park low, once PD has been high for two cycles.
   task automatic reset_test();
     logic [3:0] outputs;
     dut.state      = 3'bxxx;
     dut.count      = 5'bxxxxx;
     dut.sync_first = 1'bx;
     dut.released   = 1'bx;
+    pd = 1'b1;
     repeat (2) @(posedge clk);
     repeat (RESET_CYCLES) begin
       @(negedge clk);
