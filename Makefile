@@ -2,21 +2,19 @@
 # Makefile  build and check targets of the SHELT front end
 # ---------------------------------------------------------------------------
 PDK_ROOT     ?= /opt/pdk
+FLOW_HOME    ?= /opt/orfs/flow
 STDCELL      := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 CELL_VERILOG := $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
-CELL_SPICE   := $(STDCELL)/spice/sg13g2_stdcell.spice
-LIBERTY      := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 SEQ          := build/seq
 SEQ_RTL      := rtl/shelt_sequencer.sv
-SEQ_PORTS    := VDD VSS CLK PD BIAS_EN PRE PRE_N READY PARK_N
 
-.PHONY: build layout whole te wakeup crossed tests sequencer seq-vvp seq-gates seq-gates-test
+.PHONY: build layout whole te wakeup crossed tests sequencer seq-vvp seq-routed flow
 
 # ---------------------------------------------------------------------------
 # Main job and build
 # ---------------------------------------------------------------------------
-build: seq-vvp seq-gates layout
+build: seq-vvp seq-routed layout
 
 whole: build
 	signoff sim signoff/shelt.toml whole --corner tt
@@ -84,17 +82,35 @@ $(LAYOUT)/shelt_core.gds: $(LAYOUT_SRC)
 	done
 
 # ---------------------------------------------------------------------------
+# Sequencer flow: the stock OpenROAD flow into build/flow, its figures, and
+# the routed block's CDL netlist with its wiring capacitance, wrapped as the
+# subcircuit shelt_sequencer
+# ---------------------------------------------------------------------------
+FLOW         := build/flow
+FLOW_RESULTS := $(FLOW)/results/ihp-sg13g2/shelt_sequencer/base
+FLOW_SRC     := $(SEQ_RTL) rtl/shelt_sequencer_cells.sv flow/config.mk flow/shelt_sequencer.sdc \
+                flow/run_flow.tcl flow/make_tracks.tcl flow/fastroute.tcl flow/keep_outputs.tcl \
+                flow/pre_cts.tcl flow/post_cts.tcl flow/corner_slack.tcl
+SEQ_ROUTED   := $(SEQ)/shelt_sequencer_routed.spice
+
+flow: $(SEQ_ROUTED)
+	tclsh flow/flow_figures.tcl $(FLOW)
+
+seq-routed: $(SEQ_ROUTED)
+
+$(FLOW_RESULTS)/6_final.cdl: $(FLOW_SRC)
+	FLOW_HOME=$(FLOW_HOME) PDK_ROOT=$(PDK_ROOT) tclsh flow/run_flow.tcl $(FLOW)
+
+$(SEQ_ROUTED): $(FLOW_RESULTS)/6_final.cdl flow/routed_netlist.tcl | $(SEQ)
+	tclsh flow/routed_netlist.tcl $< $(FLOW_RESULTS)/6_final.spef $@
+
+# ---------------------------------------------------------------------------
 # Sequencer
 # ---------------------------------------------------------------------------
 sequencer: $(SEQ)/shelt_sequencer_tb.vvp
 	sh tests/run_sequencer_bench.sh $<
 
 seq-vvp: $(SEQ)/shelt_sequencer.vvp
-
-seq-gates: seq-gates-test $(SEQ)/shelt_sequencer_gates.spice
-
-seq-gates-test:
-	tclsh tests/test_blif_to_spice.tcl
 
 # Icarus reports each edge-sensitive ifnone path of the kit's Verilog models
 # as unsupported. Those lines are dropped and every other message is shown.
@@ -108,14 +124,6 @@ $(SEQ)/shelt_sequencer_tb.vvp: tests/shelt_sequencer_tb.sv $(SEQ_RTL) | $(SEQ)
 
 $(SEQ)/shelt_sequencer.vvp: $(SEQ_RTL) | $(SEQ)
 	$(call icarus,shelt_sequencer,$^)
-
-# Yosys's abc can hang when TERM is unset and TMPDIR is long, as under CI.
-$(SEQ)/shelt_sequencer_gates.blif: $(SEQ_RTL) rtl/shelt_sequencer_cells.sv flow/shelt_sequencer_synth.tcl | $(SEQ)
-	TMPDIR=/tmp LIBERTY=$(LIBERTY) BLIF=$@ yosys -q -l $(SEQ)/synth.log -c flow/shelt_sequencer_synth.tcl
-
-$(SEQ)/shelt_sequencer_gates.spice: $(SEQ)/shelt_sequencer_gates.blif scripts/blif_to_spice.tcl
-	tclsh scripts/blif_to_spice.tcl -blif $< -cells $(CELL_SPICE) -name shelt_sequencer \
-	    -ports "$(SEQ_PORTS)" -wire_ff 1 -out $@
 
 $(SEQ):
 	mkdir -p $@

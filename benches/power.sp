@@ -1,12 +1,12 @@
 * power.sp  supply current at 10 uA and in power-down with the clock running
 .include ../cells/shelt.spice
-.include ../build/seq/shelt_sequencer_gates.spice
+.include ../build/seq/shelt_sequencer_routed.spice
 .option method=gear reltol=1e-4
 
 * ---------------------------------------------------------------------------
 * Supply, clock, power-down and source
 * ---------------------------------------------------------------------------
-* The sequencer is its synthesised netlist of kit cells, simulated as
+* The sequencer is its routed netlist of kit cells, simulated as
 * transistors on the same VDD, so its clock and leakage current count.
 * PD stays high for 3 us with the clock running, then falls; READY rises
 * near 7.75 us.

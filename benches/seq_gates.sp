@@ -1,8 +1,8 @@
-SHELT sequencer, gate-level view
+SHELT sequencer, routed netlist
 * ---------------------------------------------------------------------------
-* seq_gates.sp  wake-up time and supply current, gate level
+* seq_gates.sp  wake-up time and supply current, routed netlist
 * ---------------------------------------------------------------------------
-.include ../build/seq/shelt_sequencer_gates.spice
+.include ../build/seq/shelt_sequencer_routed.spice
 
 * Supply and inputs
 VDD  vdd    0 {vdd}

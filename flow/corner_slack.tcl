@@ -6,9 +6,11 @@ set channel [open $report w]
 close $channel
 
 foreach corner $::env(CORNERS) {
-    set channel [open $report a]
-    puts $channel "Corner: $corner"
-    close $channel
-    report_checks -path_delay max -scenes $corner -format slack_only -digits 4 >> $report
-    report_checks -path_delay min -scenes $corner -format slack_only -digits 4 >> $report
+    foreach {check delay} {setup max hold min} {
+        set channel [open $report a]
+        puts $channel "Corner: $corner"
+        puts $channel "Check: $check"
+        close $channel
+        report_checks -path_delay $delay -scenes $corner -format slack_only -digits 4 >> $report
+    }
 }

@@ -46,15 +46,81 @@ proc routed_netlist::block_ports {text} {
     return [lindex $headers 0]
 }
 
-proc routed_netlist::convert {cdl_path} {
-    variable block
-    variable name
-    variable ports
-    if {[catch {open $cdl_path r} channel]} {
-        error "cannot read $cdl_path"
+proc routed_netlist::read_text {path} {
+    if {[catch {open $path r} channel]} {
+        error "cannot read $path"
     }
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Nets of the block's instances
+proc routed_netlist::instance_nets {text} {
+    set nets {}
+    foreach line [logical_lines $text] {
+        if {![string match -nocase "X*" $line]} continue
+        foreach net [lrange [regexp -all -inline {\S+} $line] 1 end-1] {
+            dict set nets $net 1
+        }
+    }
+    return [dict keys $nets]
+}
+
+# Total capacitance of each net in fF, from the flow's SPEF. SPEF and CDL
+# escape different characters, so names are matched without backslashes.
+proc routed_netlist::net_caps {spef_path nets} {
+    set text [read_text $spef_path]
+    set spelling [dict create]
+    foreach net $nets {
+        dict set spelling [string map {\\ ""} $net] $net
+    }
+    set scale  ""
+    set names  [dict create]
+    set caps   {}
+    set number 0
+    foreach line [split $text "\n"] {
+        incr number
+        if {[regexp {^\*C_UNIT\s+(\S+)\s+(\S+)$} $line -> size unit]} {
+            set factors {FF 1.0 PF 1e3}
+            if {![dict exists $factors [string toupper $unit]] || ![string is double -strict $size]} {
+                error "$spef_path line $number: cannot read '$line'"
+            }
+            set scale [expr {$size * [dict get $factors [string toupper $unit]]}]
+        } elseif {[regexp {^\*(\d+)\s+(\S+)$} $line -> index net]} {
+            dict set names $index $net
+        } elseif {[string match "\*D_NET*" $line]} {
+            if {![regexp {^\*D_NET\s+(\S+)\s+(\S+)$} $line -> reference total]
+                || ![string is double -strict $total]} {
+                error "$spef_path line $number: cannot read '$line'"
+            }
+            if {[regexp {^\*(\d+)$} $reference -> index]} {
+                if {![dict exists $names $index]} {
+                    error "$spef_path line $number: *$index is not in the name map"
+                }
+                set reference [dict get $names $index]
+            }
+            set key [string map {\\ ""} $reference]
+            if {![dict exists $spelling $key]} {
+                error "$spef_path line $number: net $reference is not in the netlist"
+            }
+            if {$scale eq ""} {
+                error "$spef_path gives no *C_UNIT before its nets"
+            }
+            lappend caps [dict get $spelling $key] [expr {$total * $scale}]
+        }
+    }
+    if {[llength $caps] == 0} {
+        error "$spef_path holds no net"
+    }
+    return $caps
+}
+
+proc routed_netlist::convert {cdl_path spef_path} {
+    variable block
+    variable name
+    variable ports
+    set text [read_text $cdl_path]
 
     set found [block_ports $text]
     foreach port $ports {
@@ -72,18 +138,30 @@ proc routed_netlist::convert {cdl_path} {
     }
 
     # SPICE names are not case-sensitive
-    foreach line [logical_lines $text] {
-        if {![string match -nocase "X*" $line]} continue
-        foreach net [lrange [regexp -all -inline {\S+} $line] 1 end-1] {
-            if {$net ni $ports && [string toupper $net] in $ports} {
-                error "net $net differs from a port only in case"
-            }
+    set nets [instance_nets $text]
+    foreach net $nets {
+        if {$net ni $ports && [string toupper $net] in $ports} {
+            error "net $net differs from a port only in case"
         }
     }
 
+    # Wiring capacitance, inside the block before its end
+    set wires [list "* Wiring capacitance from [file tail $spef_path]"]
+    set count 0
+    foreach {net cap} [net_caps $spef_path $nets] {
+        if {$cap > 0} {
+            lappend wires [format "XCW%d %s VSS cparasitic c=%.4gf" [incr count] $net $cap]
+        }
+    }
+    set end [string first "\n.ENDS $block" $text]
+    if {$end < 0} {
+        error "the block's end is not written as '.ENDS $block'"
+    }
+    set text "[string range $text 0 $end][join $wires \n][string range $text $end end]"
+
     set lines [list \
         "* $name: routed block [file tail $cdl_path], written by OpenROAD's write_cdl," \
-        "* wrapped by flow/routed_netlist.tcl" \
+        "* with the wiring capacitance of [file tail $spef_path]; wrapped by flow/routed_netlist.tcl" \
         [string trimright $text] \
         "" \
         "* Project port order" \
@@ -94,11 +172,11 @@ proc routed_netlist::convert {cdl_path} {
 }
 
 proc routed_netlist::main {argv} {
-    if {[llength $argv] != 2} {
-        error "usage: tclsh flow/routed_netlist.tcl CDL OUT"
+    if {[llength $argv] != 3} {
+        error "usage: tclsh flow/routed_netlist.tcl CDL SPEF OUT"
     }
-    lassign $argv cdl_path out_path
-    set text [convert $cdl_path]
+    lassign $argv cdl_path spef_path out_path
+    set text [convert $cdl_path $spef_path]
     set channel [open $out_path w]
     puts -nonewline $channel $text
     close $channel

@@ -27,6 +27,7 @@ module shelt_sequencer (
   localparam int SETTLE_CYCLES    = 6;
 
   logic       pd_n;
+  logic       pd_hold;
   logic       sync_clk;
   logic       sync_first;
   logic       released;
@@ -35,18 +36,27 @@ module shelt_sequencer (
   logic [2:0] state, next_state;
   logic [4:0] count, next_count;
 
-  // One reset inverter
+  // Reset inverter
   assign pd_n = ~pd;
 
   // Synchroniser clock
   // The kit cell sg13g2_or2_1 holds the clock high while PD is high, so that
-  // no register and no clock buffer switches in power-down. A release of PD
+  // no register and no clock net switches in power-down. A release of PD
   // while CLK is high gives no early edge. PD rising while CLK is low gives
   // one edge, which meets every register already in reset.
+  // The gate takes PD through a second kit inverter, so that the PD pin
+  // drives the reset inverter alone. With the pin on the gate, the power
+  // bench's transient stopped at clock edges with "timestep too small" at
+  // node pd.
+  sg13g2_inv_1 hold_inverter (
+    .Y (pd_hold),
+    .A (pd_n)
+  );
+
   sg13g2_or2_1 sync_clock_gate (
     .X (sync_clk),
     .A (clk),
-    .B (pd)
+    .B (pd_hold)
   );
 
   // PD release synchroniser
@@ -62,9 +72,9 @@ module shelt_sequencer (
     end
 
   // Clock gate
-  // The kit cells sg13g2_or2_1 and sg13g2_lgcp_1 are instantiated here and
-  // their own Verilog models are compiled with this file in Icarus. In OFF
-  // only the synchroniser sees the clock.
+  // The kit cells are instantiated here and their own Verilog models are
+  // compiled with this file in Icarus. In OFF only the synchroniser sees the
+  // clock.
   assign clock_enable = released | (state != OFF);
 
   sg13g2_lgcp_1 clock_gate (
