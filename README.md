@@ -26,37 +26,42 @@ PD, CLK -> [sequencer] -> bias_en, pre, ready
 
 ## 2 Results
 
-The table below gives each row of the specification as judged by `signoff run signoff/shelt.toml` at commit 0ddd2f3 (ngspice 45, IHP SG13G2 models, run by hand before the clean-clone CI run, figures from its report.json). Every figure of the dc, ac, noise, loop, latch, whole, wakeup and power benches comes from the whole circuit with the drawn core extracted (wiring capacitance, signoff/shelt_core.toml) and the other blocks as schematics; the start-up figure comes from the bias block's schematic. In that run one dc operating point (slow, sample 1) failed, so the dc row at slow is taken from `signoff sim signoff/shelt.toml dc --corner slow` at 153e988, whose only change is that operating point's transient step. The dc row is the worst of the nominal run and 16 fixed-seed mismatch samples at each corner, and every other figure is the worst over its sweep. Rows marked open are listed in signoff/pending with their reason.
+The table below gives each row of the specification as judged by `signoff run signoff/shelt.toml` at commit 374fa77 (ngspice 45, IHP SG13G2 models, run by hand six runs at a time before the clean-clone CI run, figures from its report.json). Every figure of the dc, ac, noise, loop, latch, whole, wakeup and power benches comes from the whole circuit with the drawn core extracted (wiring capacitance, signoff/shelt_core.toml) and the other blocks as schematics; the power bench simulates the sequencer as the routed netlist of kit cells with its extracted wiring capacitance. The start-up figure comes from the bias block's schematic and the model rows from the Verilog-A model fitted at each corner (doc/model.md). The dc row is the worst of the nominal run and 16 fixed-seed mismatch samples at each corner, and every other figure is the worst over its sweep. signoff's own table marks every row "on the schematic", although its run folders hold the extracted core. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | tt | slow | fast | State |
 |-----|-------|----|------|------|-------|
-| DC transfer error, worst of 16 samples and nominal | 15 % | 8.4 % | 11.8 % | 9.7 % | met |
+| DC transfer error, worst of 16 samples and nominal | 15 % | 8.5 % | 11.8 % | 9.7 % | met |
 | Sense node error | 25 mV | 2.1 mV | 5.0 mV | 3.3 mV | met |
 | Lowest cutoff, 1 to 30 uA | 0.7 MHz | 0.907 MHz | 0.737 MHz | 1.144 MHz | met |
 | Highest cutoff, 1 to 30 uA | 1.3 MHz | 0.979 MHz | 0.792 MHz | 1.220 MHz | met |
 | Cutoff shift, 1 to 30 uA | 15 % | 7.9 % | 7.5 % | 6.6 % | met |
 | Input-referred noise, 1 kHz to 1 MHz at 1 uA | 3 nA | 3.56 nA | 4.37 nA | 2.71 nA | open |
-| Gain error at 100 kHz, whole circuit | 15 % | 0.26 % | 2.1 % | 3.7 % | met |
+| Gain error at 100 kHz, whole circuit | 15 % | 0.18 % | 2.2 % | 3.6 % | met |
 | Power-down to READY | 5 us | 4.85 us | 4.85 us | 4.85 us | met |
 | Output error at READY, 10 uA | 2 % | 0.09 % | 0.46 % | 0.34 % | met |
 | Supply current at 10 uA | 450 uA | 224 uA | | | met |
-| Power-down current, clock running | 5 uA | | | 3.56 uA | met |
+| Power-down current, clock running | 5 uA | | | 2.57 uA | met |
 | Lowest phase margin of every loop | 45 deg | 58.7 deg | 57.6 deg | 58.9 deg | met |
-| Bias start-up to 2 % | 1.5 us | 1.15 us | 1.27 us | 1.04 us | met |
+| Bias start-up to 2 % | 1.5 us | 1.14 us | 1.27 us | 1.04 us | met |
+| Model cutoff against transistors, 1 uA | 10 % | 3.1 % | 0.4 % | 5.0 % | met |
+| THD at 100 kHz on the model, stretch | -40 dBc | -70.6 dBc | -68.1 dBc | -72.8 dBc | met |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | | met |
-| Model cutoff against transistors | 10 % | | | | open, model not built |
-| Sequencer flow slack and violations | 0 | | | | open, flow not built |
+| Sequencer flow setup slack, slow and fast | 0 ns | 78.78 ns, 79.52 ns | | | met |
+| Sequencer flow hold slack, slow and fast | 0 ns | 0.175 ns, 0.080 ns | | | met |
+| Sequencer flow violations | 0 | 0 | | | met |
 
-The project's own rows, from the same run, are below.
+The flow rows are the stock OpenROAD flow's own slow and fast corners with a 5 % derate, printed once (doc/sequencer.md). The project's own rows, from the same run, are below.
 
 | Row | Limit | tt | slow | fast | State |
 |-----|-------|----|------|------|-------|
 | Peaking of the closed-loop response, 200 nA to 30 uA | 0.5 dB | 1.65 dB | 1.47 dB | 1.74 dB | open |
-| Output error at READY, 200 nA | 2 % | 0.25 % | 2.01 % | 1.22 % | open |
+| Output error at READY, 200 nA | 2 % | 0.25 % | 2.01 % | 1.21 % | open |
 | Output error at READY, 50 uA | 2 % | 0.06 % | 0.34 % | 0.32 % | met |
 | Output 15 us after a start with the compressor starved | 15 % | 2.6 % | 3.3 % | 4.0 % | met |
+| Model cutoff, 1 uA, own window | 0.7 to 1.3 MHz | 0.948 MHz | 0.789 MHz | 1.148 MHz | met |
+| Model DC gain error, 1 uA | 15 % | 1.8 % | 0.3 % | 4.1 % | met |
 
-The whole bench also prints each bias line's settling time after PD falls; the bias phase ends about 2.4 us after the fall, and the line filters stay shorted through the precharge. In that run NB, PB, NS, NC and the replica's PBP settled within 2 % in 1.71 / 1.81 / 2.33 / 2.13 / 0.95 us at tt, 2.14 / 2.41 / 2.84 / 2.60 / 1.12 us at slow and 1.64 / 1.58 / 2.92 / 2.87 / 0.86 us at fast. The blocks' shortest benches at six crossings of supply, temperature and process are recorded by `make crossed` in runs/crossed.txt (schematic core); the one miss left there is the sequencer's share of the power-down current. The design review record is doc/design_review.rst, and each design failure has a note in doc/failures/.
+The three planted faults of this configuration (a bias resistor drawn short, which moves the model's cutoff out of its window; the start-up kick drawn ten times too long, which the startup row catches at slow; and a precharge phase one cycle short in the RTL, which the sequencer bench catches) were each caught in that run, and the drawn core's layout fault is caught by signoff/shelt_core.toml. The whole bench also prints each bias line's settling time after PD falls; the bias phase ends about 2.4 us after the fall, and the line filters stay shorted through the precharge. In that run NB, PB, NS, NC and the replica's PBP settled within 2 % in 1.71 / 1.82 / 2.33 / 2.13 / 0.95 us at tt, 2.13 / 2.41 / 2.85 / 2.61 / 1.12 us at slow and 1.64 / 1.58 / 2.91 / 2.86 / 0.86 us at fast. The blocks' shortest benches at six crossings of supply, temperature and process are recorded by `make crossed` in runs/crossed.txt. The design review record is doc/design_review.rst, the datasheet doc/datasheet.md, and each design failure has a note in doc/failures/.
 
 ### 2.1 Drawn core
 
@@ -64,7 +69,7 @@ The translinear core (compressor, both integrators, expander with the feedback e
 
 ## 3 Use
 
-The project needs `signoff`, the sign-off command of this workplace, besides ngspice, Icarus Verilog, Yosys, Magic, KLayout, Tcl and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+The project needs `signoff`, the sign-off command of this workplace, besides ngspice, Icarus Verilog, Yosys, Magic, KLayout, OpenVAF, OpenROAD with the stock OpenROAD flow (FLOW_HOME, /opt/orfs/flow by default), Tcl and the IHP SG13G2 kit under PDK_ROOT. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 
 Main job, the whole circuit at the typical corner with its sequencer, printing its figures:
 
@@ -74,7 +79,7 @@ Tests, as CI runs them (build, own tests, then `signoff run` on every configurat
 
     .ci/run
 
-Other targets: `make layout` (the drawn core into build/layout), `make sequencer` (the RTL bench), `make te` (the element's VEB at three corners), `make wakeup` (wake-up at 200 nA and 50 uA at every corner, recorded in runs/wakeup.txt), `make crossed` (each block's shortest bench at six crossed corners, recorded in runs/crossed.txt).
+Other targets: `make layout` (the drawn core into build/layout), `make model` (the Verilog-A model into build/model), `make flow` (the sequencer through the OpenROAD flow, with its slack and violations), `make sequencer` (the RTL bench), `make te` (the element's VEB at three corners), `make wakeup` (wake-up at 200 nA and 50 uA at every corner, recorded in runs/wakeup.txt), `make crossed` (each block's shortest bench at six crossed corners, recorded in runs/crossed.txt), `make thd` (the model's distortion against frequency and depth, recorded in runs/model_thd.txt), `make plots` (the datasheet's plots from a sign-off run folder).
 
 ## 4 Files
 
@@ -83,9 +88,11 @@ Other targets: `make layout` (the drawn core into build/layout), `make sequencer
 | cells/    | one SPICE subcircuit for each block, and the top cell shelt.spice  |
 | rtl/      | the wake-up sequencer in SystemVerilog                             |
 | benches/  | ngspice decks of the sign-off rows and of the blocks               |
-| scripts/  | Tcl measurements run after the decks, and the netlist converter    |
+| model/    | the Verilog-A model                                                |
+| flow/     | the sequencer's OpenROAD flow script, settings and netlist writer  |
+| scripts/  | Tcl measurements, command benches, the model fit and the plots     |
 | tests/    | tests of the measurements, the sequencer bench and their cases     |
 | signoff/  | the sign-off configuration, the locked limits and the pending list |
 | layout/   | Magic Tcl scripts of the core, its elements and its load           |
 | runs/     | records of the long make targets, failures too                     |
-| doc/      | the element and level plan, the design review, failure notes       |
+| doc/      | datasheet, model, design review, failure notes and plots           |

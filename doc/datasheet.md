@@ -16,7 +16,7 @@ SENSE --[conveyor]--X--[compressor]--[integrator 1]--V1--[integrator 2]--V2--[ex
 PD, CLK -> [sequencer] -> bias_en, pre, ready
 ```
 
-The translinear core (compressor, both integrators, expander with its feedback element and load, bias lines, C1 and C2) is drawn from the kit's device generators. The conveyor, the bias block and the precharge replica are schematics, and the sequencer is SystemVerilog mapped onto the kit's standard cells.
+The translinear core (compressor, both integrators, expander with its feedback element and load, bias lines, C1 and C2) is drawn from the kit's device generators. The conveyor, the bias block and the precharge replica are schematics, and the sequencer is SystemVerilog, placed and routed on the kit's standard cells by the stock OpenROAD flow. A Verilog-A model of the whole front end, fitted at each corner, is described in section 9.
 
 ## 2 Pins
 
@@ -55,38 +55,42 @@ Every figure in this datasheet was simulated in ngspice with the IHP SG13G2 mode
 
 ## 4 Electrical characteristics
 
-The figures come from the runs in the table below. Runs R1 and R2 are those of the SHELT README, section 2 (Results). Runs R3 and R4 made the plots of section 8, and R3 gives the same figures as R1 and R2 to the digits shown here.
+The figures come from the runs in the table below. Run R1 is that of the SHELT README, section 2 (Results). Runs R3 and R4 made the plots of section 8; between R3 and R1 only the benches' run time, the sequencer's netlist and the model changed, and R3 gives the same figures as R1 for the rows plotted, to the digits shown here, except the gain error at 100 kHz, whose fit window moved.
 
 | Run | Command                                                   | Commit  | Use                                  |
 |-----|-----------------------------------------------------------|---------|--------------------------------------|
-| R1  | `signoff run signoff/shelt.toml`                          | 0ddd2f3 | every row but the dc rows at slow    |
-| R2  | `signoff sim signoff/shelt.toml dc --corner slow`         | 153e988 | dc rows at slow                      |
+| R1  | `signoff run signoff/shelt.toml`, by hand                 | 374fa77 | every row                            |
 | R3  | `signoff run signoff/shelt.toml`, clean-clone CI          | 99b621e | response, transfer and wake-up plots |
 | R4  | `signoff sim signoff/shelt.toml noise --corner C`, each C | 07272cf | noise density plot                   |
 
-The view column says what was simulated. "Extracted" is the whole circuit with the drawn core extracted with its wiring capacitance and the other blocks as schematics with estimated wire loads. "Schematic" is the bias block alone, and "RTL" is the sequencer's Icarus testbench. Typical figures are taken at tt, and minimum and maximum over the three corners and, for the DC rows, the mismatch samples. Where a row is itself a worst over input currents, mismatch samples or loops, R1 recorded only that worst, so the typical column gives the worst at tt and the maximum the worst over the corners. The table below gives the characteristics.
+The view column says what was simulated. "Extracted" is the whole circuit with the drawn core extracted with its wiring capacitance and the other blocks as schematics with estimated wire loads. "Schematic" is the bias block alone, "RTL" is the sequencer's Icarus testbench, "routed" the sequencer's netlist from the OpenROAD flow with its extracted wiring capacitance, and "model" the Verilog-A model fitted at each corner. Typical figures are taken at tt, and minimum and maximum over the three corners and, for the DC rows, the mismatch samples. Where a row is itself a worst over input currents, mismatch samples or loops, R1 recorded only that worst, so the typical column gives the worst at tt and the maximum the worst over the corners. The table below gives the characteristics.
 
 | Parameter                    | Condition                                                 | Min   | Typ            | Max   | Unit         | Limit      | View      | Run    | State   |
 |------------------------------|-----------------------------------------------------------|-------|----------------|-------|--------------|------------|-----------|--------|---------|
-| DC transfer error            | 200 nA to 50 uA, worst of nominal and 16 mismatch samples |       | 8.4            | 11.8  | % of reading | 15 max     | extracted | R1, R2 | met     |
+| DC transfer error            | 200 nA to 50 uA, worst of nominal and 16 mismatch samples |       | 8.5            | 11.8  | % of reading | 15 max     | extracted | R1, R2 | met     |
 | Sense node error             | 200 nA to 50 uA, from 0.4 V                               |       | 2.1            | 5.0   | mV           | 25 max     | extracted | R1, R2 | met     |
 | Cutoff frequency, -3 dB      | 1 to 30 uA                                                | 0.737 | 0.907 to 0.979 | 1.220 | MHz          | 0.7 to 1.3 | extracted | R1     | met     |
 | Cutoff shift                 | 1 to 30 uA, (highest - lowest) / lowest                   |       | 7.9            | 7.9   | %            | 15 max     | extracted | R1     | met     |
 | Peaking of the response      | 200 nA to 30 uA, against the gain at 10 kHz               |       | 1.65           | 1.74  | dB           | 0.5 max    | extracted | R1     | not met |
 | Input-referred noise         | 1 kHz to 1 MHz at 1 uA, .noise estimate in READY          | 2.71  | 3.56           | 4.37  | nA rms       | 3 max      | extracted | R1     | not met |
-| Gain error at 100 kHz        | 10 uA with 50 % modulation, after READY                   |       | 0.26           | 3.7   | %            | 15 max     | extracted | R1     | met     |
+| Gain error at 100 kHz        | 10 uA with 50 % modulation, after READY                   |       | 0.18           | 3.6   | %            | 15 max     | extracted | R1     | met     |
 | Power-down to READY          | 10 uA                                                     |       | 4.85           | 4.85  | us           | 5 max      | extracted | R1     | met     |
 | Output error at READY        | 10 uA, against the final output                           |       | 0.09           | 0.46  | %            | 2 max      | extracted | R1     | met     |
 | Output error at READY        | 200 nA, against the final output                          |       | 0.25           | 2.01  | %            | 2 max      | extracted | R1     | not met |
 | Output error at READY        | 50 uA, against the final output                           |       | 0.06           | 0.34  | %            | 2 max      | extracted | R1     | met     |
 | Output after a starved start | 15 us after start, worst of 200 nA, 1 uA and 50 uA        |       | 2.6            | 4.0   | %            | 15 max     | extracted | R1     | met     |
-| Supply current               | 10 uA, tt only                                            |       | 224            |       | uA           | 450 max    | extracted | R1     | met     |
-| Power-down current           | fast corner only, clock running, input current excluded   |       |                | 3.56  | uA           | 5 max      | extracted | R1     | met     |
+| Supply current               | 10 uA, tt only                                            |       | 224            |       | uA           | 450 max    | extracted, routed | R1 | met |
+| Power-down current           | fast corner only, clock running, input current excluded   |       |                | 2.57  | uA           | 5 max      | extracted, routed | R1 | met |
 | Phase margin                 | lowest of every loop, 200 nA and 50 uA                    | 57.6  | 58.7           |       | deg          | 45 min     | extracted | R1     | met     |
 | Bias start-up                | enable to reference current within 2 % of final           |       | 1.15           | 1.27  | us           | 1.5 max    | schematic | R1     | met     |
 | Sequencer testbench          | failed checks and unknown outputs after reset, Icarus     |       | 0, 0           |       |              | 0, 0       | RTL       | R1     | met     |
+| Sequencer setup slack        | flow's slow and fast corners, 5 % derate, 10 MHz          | 78.78 | 79.52          |       | ns           | 0 min      | routed    | R1     | met     |
+| Sequencer hold slack         | flow's slow and fast corners, 5 % derate                  | 0.080 | 0.175          |       | ns           | 0 min      | routed    | R1     | met     |
+| Sequencer routing violations | the flow's own checks                                     |       | 0              |       |              | 0 max      | routed    | R1     | met     |
+| Model cutoff error           | model against the transistors, 1 uA                       | 0.4   | 3.1            | 5.0   | %            | 10 max     | model     | R1     | met     |
+| Model THD                    | 100 kHz, 10 uA with 50 % modulation                       | -72.8 | -70.6          | -68.1 | dBc          | -40 max, goal | model  | R1     | met     |
 
-The peaking, the output errors at READY at 200 nA and 50 uA and the starved start are the project's own rows. The others are rows of the specification.
+The sequencer's setup and hold rows give the flow's slow corner as min or typ and its fast corner beside it, from one run of the flow. The peaking, the output errors at READY at 200 nA and 50 uA and the starved start are the project's own rows. The others are rows of the specification.
 
 ## 5 Rows not met
 
@@ -97,16 +101,16 @@ The rows in the table below are not met. Each stands in the project's pending li
 | Input-referred noise               | 3.56 / 4.37 / 2.71 nA     | 3 nA   | after five recorded attempts the rest is spread over the elements, so filtering more bias lines cannot reach 3 nA at slow |
 | Input-referred noise, stretch goal | 3.56 / 4.37 / 2.71 nA     | 1.5 nA | as above, printed only                                                                                                    |
 | Peaking of the response            | 1.65 / 1.47 / 1.74 dB     | 0.5 dB | mostly the level shifts' 4 MHz bandwidth, about 0.4 dB from the conveyor's common gate                                    |
-| Output error at READY, 200 nA      | 0.25 / 2.01 / 1.22 %      | 2 %    | the narrower common gate moved the slow corner from 1.11 % to 2.01 %                                                      |
-| Sequencer power-down current       | 0.53 to 1.50 uA           | 0.5 uA | at four of six crossed supply and temperature corners, schematic, because the synchroniser's reset is not in the RTL yet  |
+| Output error at READY, 200 nA      | 0.25 / 2.01 / 1.21 %      | 2 %    | READY falls on a ring that the level shifts' late release from their parking starts in the precharge                     |
+| Sequencer power-down current       | 0.008 to 0.48 uA          | 0.5 uA | met at four of six crossed corners on the routed netlist; at the other two (ss at 0 C) the bench's transient failed       |
 
-The worst peaking is at 200 nA. The sequencer's share of the power-down current is a budget of the design, recorded by `make crossed`, and the power-down current of the whole IP meets its limit. The model's cutoff agreement with the transistors, the distortion goal on the model and the routed sequencer's slack and violations have not been measured.
+The worst peaking is at 200 nA. The sequencer's share of the power-down current is a budget of the design, recorded by `make crossed` in runs/crossed.txt, and the power-down current of the whole IP meets its limit.
 
 ## 6 Area
 
 The drawn core measures 683.2 x 261.5 um (178,640 um2), as reported by `signoff run signoff/shelt_core.toml`, which also checks its DRC and LVS. Its devices take 25,680 um2 of drawn device area (MOS gate W x L, rppd W x L, cap_cmim W x L) in its schematic, so the core is drawn at 6.96 times its device area.
 
-The blocks that are not drawn are estimated in the table below. The conveyor, the bias block and the precharge replica are given their schematic device area, with the bias block's pnpMPA by its collector area, times the core's factor of 6.96. The sequencer is the 61-cell Yosys netlist of `make seq-gates` (967 um2 of cell area at the typical Liberty corner), placed at 70 % utilisation.
+The blocks that are not drawn are estimated in the table below. The conveyor, the bias block and the precharge replica are given their schematic device area, with the bias block's pnpMPA by its collector area, times the core's factor of 6.96. The sequencer is the block that the OpenROAD flow places and routes (`make flow`): 71 cells and 1,065 um2 of cell area in a die of 9,137 um2 at 31 % core utilisation.
 
 | Block             | Device or cell area | Area        | Source                   |
 |-------------------|---------------------|-------------|--------------------------|
@@ -114,10 +118,10 @@ The blocks that are not drawn are estimated in the table below. The conveyor, th
 | Bias              | 3,250 um2           | 22,600 um2  | estimated                |
 | Precharge replica | 2,190 um2           | 15,200 um2  | estimated                |
 | Conveyor          | 1,370 um2           | 9,500 um2   | estimated                |
-| Sequencer         | 967 um2             | 1,400 um2   | estimated                |
-| IP                |                     | 227,000 um2 | drawn core and estimates |
+| Sequencer         | 1,065 um2           | 9,137 um2   | routed                   |
+| IP                |                     | 235,000 um2 | drawn core, routed sequencer and estimates |
 
-The whole IP is therefore about 0.23 mm2, before the wiring between blocks and any pads. The core is loosely packed, so the estimate is high for a block drawn more densely.
+The whole IP is therefore about 0.24 mm2, before the wiring between blocks and any pads. The core is loosely packed, so the estimate is high for a block drawn more densely.
 
 ## 7 Wake-up sequence
 
@@ -152,3 +156,19 @@ Figure 4 gives the wake-up at 10 uA input, from the whole bench of run R3 on the
 ![Wake-up at 10 uA input](shelt_wakeup.png)
 
 The plots are made by `make plots` from the folder of a finished sign-off run (RUN, build/signoff/shelt by default). The noise density is written by the noise bench since commit 07272cf, so a run from that commit on holds every input.
+
+## 9 Behavioural model
+
+A Verilog-A model of the whole front end, model/shelt.va, is compiled by OpenVAF into build/model/shelt.osdi (`make model`). It follows the log-domain signal path: the compressor's log law with a series term for its bend at the top of the range, the two lossy integrators, whose cutoff is set by IU, C and the integrator element's slope, the feedback, the expander with a DC gain error, and white and flicker input noise. It does not model the wake-up sequence, the clock or the supply current, and READY simply follows PD. doc/model.md gives its equations, its parameters with their sources and an instance.
+
+The model bench of signoff/shelt.toml fits the parameters at each corner from block runs of that corner and compares the model's cutoff with a run of the whole path on transistors. The figures of run R1 are given in the table below; the cutoffs and the distortion are those of the model at 1 uA and at 10 uA with 50 % modulation.
+
+| Figure                               | tt     | slow   | fast   | Limit          |
+|--------------------------------------|--------|--------|--------|----------------|
+| Model cutoff, MHz                    | 0.948  | 0.789  | 1.148  | 0.7 to 1.3     |
+| Cutoff against the transistors, %    | 3.1    | 0.4    | 5.0    | 10 max         |
+| DC gain error, %                     | 1.8    | 0.3    | 4.1    | 15 max         |
+| THD at 100 kHz, dBc                  | -70.6  | -68.1  | -72.8  | -40 max, goal  |
+
+The model's input noise (3.16, 3.56 and 2.51 nA at tt, slow and fast, at commit 1ad336d) is fitted below the cutoff and lies under the transistors' figure of section 4, because it leaves out the noise above the cutoff. Its distortion against frequency and depth is recorded by `make thd` in runs/model_thd.txt.
+
