@@ -391,3 +391,89 @@ it answers and against the cases that it could open.
        cancelled bypass charge, both in the drawn core.
      - wakeup_200n at every corner
      - open
+
+5 Model, sequencer flow and planted faults
+==========================================
+
+The cases below came with the behavioural model, the routed sequencer and
+the planted faults. Each is kept with the run that covers it; "run" means
+the covering run exists at tt, slow and fast, or once where the check has
+no corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 18 7
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run
+     - Status
+   * - MV1
+     - A model fitted at each corner from block runs carries a slip of the
+       circuit into the model, so the comparison of model against
+       transistors (model_cutoff) cannot see it.
+     - threatens
+     - The model's cutoff comes from IU, C and the element slope of the
+       block runs, never from the transistor response, and the model has
+       rows of its own against the specification's window and gain limit
+       (model_fc_window, model_dc_gain).
+     - model bench; fault bias_rb_short (RB drawn 19.8 um in place of
+       29.8 um, cutoff 1.59 MHz at fast)
+     - run
+   * - MV2
+     - The whole-path reference run of the model bench took up to 55 s an
+       operating point at slow and could end on a transient point that is
+       no DC solution.
+     - threatens
+     - Its operating point is seeded from the bias, core and conveyor runs,
+       and a run whose output is more than 20 % from the core's gain is
+       rejected (doc/model.md).
+     - model bench at every corner
+     - run
+   * - FL1
+     - In power-down the synchroniser's flip-flops and the clock gate saw
+       the 10 MHz clock, and the sequencer drew 0.53 to 1.50 uA at four
+       crossed corners against its 0.5 uA budget.
+     - threatens
+     - The synchroniser's clock is held high through a kit OR gate while
+       PD is high, no clock tree is built on the two small clock nets, and
+       the flow's upsized cells are sized down (doc/sequencer.md, section
+       6). The power-down row at fast fell from 3.55 to 2.57 uA.
+     - power bench at fast on the routed netlist; make crossed (two of six
+       crossings did not run, see signoff/pending)
+     - run
+   * - FL2
+     - The stock flow repairs one corner, and the gated clock reaches the
+       state register later than the synchroniser's data.
+     - threatens
+     - CORNERS = slow fast with a 5 % derate and a hold margin of 0.05 ns;
+       the worst hold path (synchroniser to state register) keeps 0.080 ns
+       at the fast corner.
+     - flow bench (setup 78.78 / 79.52 ns, hold 0.175 / 0.080 ns, no
+       violation)
+     - run
+   * - FL3
+     - On the routed netlist the power and seq_gates transients stopped
+       with too small a timestep at clock edges when the PD pin drove the
+       clock-holding gate and the reset inverter together.
+     - threatens
+     - A second kit inverter takes PD to the gate, so that the pin drives
+       the reset inverter alone.
+     - power bench at tt and fast; seq_gates at the crossed corners, where
+       two ss crossings still stopped at a clock edge
+     - open
+   * - PF1
+     - Planted fault: the start-up kick device XMSU drawn 20 um long in
+       place of 2 um.
+     - test
+     - Caught by the startup row: 1.89 us at slow against 1.5 us.
+     - faults check of signoff/shelt.toml
+     - run
+   * - PF2
+     - Planted fault: the precharge phase one cycle short in the RTL.
+     - test
+     - Caught by the sequencer bench's phase checks.
+     - faults check of signoff/shelt.toml
+     - run
