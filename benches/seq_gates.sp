@@ -5,10 +5,14 @@ SHELT sequencer, routed netlist
 .include ../build/seq/shelt_sequencer_routed.spice
 
 * Supply and inputs
+* The clock is driven through 1 kohm, about the output resistance of a kit
+* buffer. Through 100 ohm into 50 fF the clock node's 5 ps time constant
+* stopped the transient with "timestep too small" at node clk on a rising
+* edge, and a deck of one gate and three flip-flops on that clock did so too.
 VDD  vdd    0 {vdd}
 VIDD vdd    vdd_seq 0
 VCLK clk_in 0 pulse(0 {vdd} 25n 1n 1n 49n 100n)
-RCLK clk_in clk 100
+RCLK clk_in clk 1k
 CCLK clk    0 50f
 VPD  pd_in  0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 RPD  pd_in  pd  100
