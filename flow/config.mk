@@ -33,19 +33,13 @@ export MAKE_TRACKS      = $(SHELT_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL    = $(SHELT_ROOT)/flow/fastroute.tcl
 
 # Clock tree
-# Liberty's fanout limit of 8 holds on the clock nets too. Delay buffers
-# would balance the synchroniser against the gated registers, which need no
-# balance at 10 MHz and would leak in power-down.
-export CTS_CLUSTER_SIZE     = 8
-export CTS_CLUSTER_DIAMETER = 100
-export CTS_BUF_DISTANCE     = 100
-export PRE_CTS_TCL          = $(SHELT_ROOT)/flow/pre_cts.tcl
-export CTS_ARGS             = -repair_clock_nets -dont_use_dummy_load \
-                              -buf_list sg13g2_buf_1 -root_buf sg13g2_buf_1 \
-                              -sink_clustering_size $(CTS_CLUSTER_SIZE) \
-                              -sink_clustering_max_diameter $(CTS_CLUSTER_DIAMETER) \
-                              -distance_between_buffers $(CTS_BUF_DISTANCE) \
-                              -delay_buffer_derate 0 -no_insertion_delay
+# No tree is built. The synchroniser's clock and the gated clock carry 3 and
+# 8 sinks at 10 MHz, and a clock buffer leaks in power-down about as much as
+# the sequencer's margin. Liberty's fanout limit of 8 holds on the clock
+# nets too.
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+export PRE_CTS_TCL      = $(SHELT_ROOT)/flow/pre_cts.tcl
 
 # Timing repair after the tree
 # The SDC is read again once the tree is built, so that the output budgets

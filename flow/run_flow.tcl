@@ -1,7 +1,6 @@
 # ---------------------------------------------------------------------------
 # run_flow.tcl  sequencer through the stock OpenROAD flow
 # ---------------------------------------------------------------------------
-# tclsh flow/run_flow.tcl WORK_FOLDER, from the project's root.
 if {[llength $argv] != 1} {
     puts stderr "usage: tclsh flow/run_flow.tcl WORK_FOLDER"
     exit 2
