@@ -72,7 +72,7 @@ The sequencer is placed and routed by the stock OpenROAD flow (ORFS) on the kit'
 | top                     | shelt_sequencer_cells          | the sequencer with its output cells                           |
 | clock                   | 100 ns on CLK                  | 10 MHz                                                        |
 | PD                      | false path                     | asynchronous, released through the two synchroniser stages    |
-| outputs                 | 20 ns after the clock's mean arrival, 50 fF | keeps every output path timed; the analog blocks take the outputs without a clock |
+| outputs                 | 20 ns after the clock's mean arrival, 50 fF | every output path is timed, though the analog blocks take the outputs without a clock |
 | input drivers           | sg13g2_buf_4                   |                                                               |
 | SYNTH_ARGS              | -nofsm                         | the state codes and the unused codes' way back to OFF are kept |
 | CORNERS                 | slow fast                      | the flow repairs both corners                                 |
@@ -82,12 +82,12 @@ The sequencer is placed and routed by the stock OpenROAD flow (ORFS) on the kit'
 | global routing layer adjustment | 0.3                    |                                                               |
 | output cells            | dont_touch, ports not buffered | the RTL's own cells stay on the outputs                       |
 | clock tree              | none on the synchroniser's clock and the gated clock | 3 and 8 sinks at 10 MHz need no tree, and its buffers would leak in power-down |
-| timing repair after the tree | SDC read again, then repair and power recovery | port budgets count from the built clocks; ABC's upsized cells are sized down |
+| timing repair after the tree | SDC read again, then repair and power recovery | port budgets count from the built clocks, and ABC's upsized cells are sized down |
 | fill cells              | sg13g2_fill_1, sg13g2_fill_2   | decap cells leak through their gates                          |
 
 The flow's own RECOVER_POWER step stops with STA-0103 in a session with two corners, because its report_power names no corner, so the power recovery is called from the hook after the clock tree. flow/corner_slack.tcl, a hook after the final report, writes the worst setup and hold slack of each corner after extraction to 6_corner_slack.rpt. flow/flow_figures.tcl reads that report and the flow's metrics, and counts as violations the DRC markers left by the detailed router, the nets that break the antenna rule and the slew, capacitance and fanout violations at the finish. A missing report, a missing metric or a line it cannot read stops it with an error.
 
-The figures of the flow at commit 67a3c77 are given in the table below. The flow took 85 CPU seconds.
+The figures of the flow, from `make flow` at commit 9fc3e1f with OpenROAD 26Q2 and Yosys 0.69, are given in the table below. The flow takes 85 to 101 CPU seconds on one thread.
 
 | Figure                  | Value     |
 |-------------------------|-----------|
@@ -118,7 +118,7 @@ No clock tree is built, because a clock buffer that switched in power-down would
 
 ## 7 Results
 
-The results below come from the RTL, from the d_cosim view, and from the routed netlist of kit cells with its extracted wiring capacitance. The ready_us row of the d_cosim view was taken with the earlier sequence of 8 precharge and 10 settle cycles and has not been repeated; the whole-circuit bench gives 4.85 us with the present sequence. The routed view is simulated by the bench seq_gates (`signoff sim signoff/shelt.toml seq_gates`) with a 10 MHz clock of 1 ns edges through 1 kohm, PD falling at 1 us and 50 fF on each output. The supply current with PD high is taken over six cycles before PD falls, and in READY over ten cycles.
+The results below come from the RTL, from the d_cosim view, and from the routed netlist of kit cells with its extracted wiring capacitance. The ready_us row of the d_cosim view was taken with the earlier sequence of 8 precharge and 10 settle cycles and has not been repeated. The whole-circuit bench gives 4.85 us with the present sequence. The routed view is simulated by the bench seq_gates (`signoff sim signoff/shelt.toml seq_gates`) with a 10 MHz clock of 1 ns edges through 1 kohm, PD falling at 1 us and 50 fF on each output. The supply current with PD high is taken over six cycles before PD falls, and in READY over ten cycles.
 
 | Figure                        | View    | Typical | Fast    |
 |-------------------------------|---------|---------|---------|
