@@ -19,7 +19,9 @@ file mkdir $work
 # Flow
 # The folder is emptied first, because a failed step can leave its log
 # behind and make then takes the step as done. One thread, so that the flow
-# shares the machine with the simulations.
+# shares the machine with the simulations. Yosys's abc can hang when TERM is
+# unset and TMPDIR is long, as under CI, so TMPDIR is set to /tmp.
+set ::env(TMPDIR) /tmp
 set results $work/results/ihp-sg13g2/shelt_sequencer/base
 set command [list make -C $::env(FLOW_HOME) \
     DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work SHELT_ROOT=$root \
