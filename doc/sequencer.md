@@ -118,13 +118,13 @@ No clock tree is built, because a clock buffer that switched in power-down would
 
 ## 7 Results
 
-The results below come from the RTL, from the d_cosim view, and from the routed netlist of kit cells with its extracted wiring capacitance. The ready_us row of the d_cosim view was taken with the earlier sequence of 8 precharge and 10 settle cycles and has not been repeated. The whole-circuit bench gives 4.85 us with the present sequence. The routed view is simulated by the bench seq_gates (`signoff sim signoff/shelt.toml seq_gates`) with a 10 MHz clock of 1 ns edges through 1 kohm, PD falling at 1 us and 50 fF on each output. The supply current with PD high is taken over six cycles before PD falls, and in READY over ten cycles.
+The results below come from the RTL, from the d_cosim view (bench seq_cosim), and from the routed netlist of kit cells with its extracted wiring capacitance. The routed view is simulated by the bench seq_gates (`signoff sim signoff/shelt.toml seq_gates`) with a 10 MHz clock of 1 ns edges through 1 kohm, PD falling at 1 us and 50 fF on each output. The supply current with PD high is taken over six cycles before PD falls, and in READY over ten cycles.
 
 | Figure                        | View    | Typical | Fast    |
 |-------------------------------|---------|---------|---------|
 | failures                      | RTL     | 0       |         |
 | unknown_outputs               | RTL     | 0       |         |
-| ready_us, PD falling to READY | d_cosim | 4.43    | 4.43    |
+| ready_us, PD falling to READY | d_cosim | 4.826   | 4.826   |
 | ready_us, PD falling to READY | routed  | 4.827   | 4.826   |
 | idd_off_ua, PD high           | routed  | 0.010   | 0.482   |
 | idd_on_ua, READY              | routed  | 3.48    | 4.78    |
@@ -136,4 +136,4 @@ The power bench (`signoff sim signoff/shelt.toml power`, whole circuit with the 
 | ipd_ua, power-down, clock running | fast   | 3.556         | 2.573          |
 | idd_ua, 10 uA input               | tt     |               | 224.18         |
 
-At the fast corner the run on the routed netlist stopped with "timestep too small" at node clk at 6.35 us, on a rising clock edge, after its power-down window from 2 us to 3 us was complete, so ipd_ua is read from its log and the sign-off tool reports no value for the run. The deck drives the clock through 100 ohm into 50 fF, the drive that the bench seq_gates left for 1 kohm (section 7).
+At the fast corner the run on the routed netlist stopped with "timestep too small" at node clk at 6.35 us, on a rising clock edge, after its power-down window from 2 us to 3 us was complete, so ipd_ua is read from its log and the sign-off tool reports no value for the run. The deck drives the clock through 100 ohm into 50 fF, the drive that the bench seq_gates left for 1 kohm. A hand-run copy of the same deck with the clock driven through 1 kohm ran to its end at the fast corner with ipd_ua = 2.573 and idd_ua = 290.3.
