@@ -7,14 +7,17 @@
 * Supply, clock, power-down and source
 * ---------------------------------------------------------------------------
 * The sequencer is its routed netlist of kit cells, simulated as
-* transistors on the same VDD, so its clock and leakage current count.
+* transistors on the same VDD, so its clock and leakage current count. The
+* clock comes through 1 kohm, about a kit buffer's output resistance: with
+* 100 ohm into 50 fF the transient stopped with too small a timestep on
+* rising clock edges.
 * The run starts from the power-down operating point. PD stays high for
 * 1 us with the clock running (its current is averaged over the last three
 * cycles), then falls; READY rises near 5.85 us, and the current in
 * operation is averaged over the ten cycles from 6.5 us.
 Vdd   vdd  0    {vdd}
 VCLK  clkin 0   pulse(0 {vdd} 50n 1n 1n 49n 100n)
-RCLK  clkin clk 100
+RCLK  clkin clk 1k
 CCLK  clk  0    50f
 VPD   pdin 0    pwl(0 {vdd} 1u {vdd} 1.002u 0)
 RPD   pdin pd   1k

@@ -29,3 +29,7 @@ Not adopted, because the plan places the synchroniser on the free-running clock.
 The OR gate is preferred. It holds the synchroniser clock high in power-down, so a release of PD while CLK is high gives no early edge and the SYNC state keeps its two cycles. The AND gate gives an early edge in that case, which shortens SYNC by up to half a cycle. With the OR gate, asserting PD while CLK is low gives one clock edge to flip-flops whose reset arrives first through a single inverter, and the testbench's check on the gated clock must then allow that edge.
 
 With the sequencer as built, the whole IP draws 3.27 uA in power-down at the fast corner with the clock running (power bench, synthesised sequencer as transistors, schematic), within the 5 uA of the specification, so neither variant is adopted yet.
+
+## Adopted with the routed sequencer
+
+The OR gate was adopted when the sequencer went through the OpenROAD flow (doc/sequencer.md, section 6): sg13g2_or2_1 holds the synchroniser's clock high while PD is high, PD reaches it through a second kit inverter, and the flow builds no clock tree on the two small clock nets. On the routed netlist with its wiring capacitance the sequencer alone draws 0.48 uA at ff, 1.32 V and 85 C (seq_gates), and the power-down row of the whole IP at fast fell from 3.55 to 2.57 uA (power bench).
