@@ -26,7 +26,7 @@ PD, CLK -> [sequencer] -> bias_en, pre, ready
 
 ## 2 Results
 
-The table below gives each row of the specification as judged by `signoff run signoff/shelt.toml` at commit 374fa77 (ngspice 45, IHP SG13G2 models, run by hand six runs at a time before the clean-clone CI run, figures from its report.json). Every figure of the dc, ac, noise, loop, latch, whole, wakeup and power benches comes from the whole circuit with the drawn core extracted (wiring capacitance, signoff/shelt_core.toml) and the other blocks as schematics; the power bench simulates the sequencer as the routed netlist of kit cells with its extracted wiring capacitance. The start-up figure comes from the bias block's schematic and the model rows from the Verilog-A model fitted at each corner (doc/model.md). The dc row is the worst of the nominal run and 16 fixed-seed mismatch samples at each corner, and every other figure is the worst over its sweep. signoff's own table marks every row "on the schematic", although its run folders hold the extracted core. Rows marked open are listed in signoff/pending with their reason.
+The table below gives each row of the specification as judged by `signoff run signoff/shelt.toml` at commit 374fa77 (ngspice 45, IHP SG13G2 models, run by hand six runs at a time before the clean-clone CI run, figures from its report.json). The power bench's clock drive was changed after that run (commit c450186, 1 kohm in place of 100 ohm), and `signoff sim` of the power bench at that commit gave the same supply and power-down figures. Every figure of the dc, ac, noise, loop, latch, whole, wakeup and power benches comes from the whole circuit with the drawn core extracted (wiring capacitance, signoff/shelt_core.toml) and the other blocks as schematics; the power bench simulates the sequencer as the routed netlist of kit cells with its extracted wiring capacitance. The start-up figure comes from the bias block's schematic and the model rows from the Verilog-A model fitted at each corner (doc/model.md). The dc row is the worst of the nominal run and 16 fixed-seed mismatch samples at each corner, and every other figure is the worst over its sweep. signoff's own table marks every row "on the schematic", although its run folders hold the extracted core. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | tt | slow | fast | State |
 |-----|-------|----|------|------|-------|

@@ -136,4 +136,4 @@ The power bench (`signoff sim signoff/shelt.toml power`, whole circuit with the 
 | ipd_ua, power-down, clock running | fast   | 3.556         | 2.573          |
 | idd_ua, 10 uA input               | tt     |               | 224.18         |
 
-At the fast corner the run on the routed netlist stopped with "timestep too small" at node clk at 6.35 us, on a rising clock edge, after its power-down window from 2 us to 3 us was complete, so ipd_ua is read from its log and the sign-off tool reports no value for the run. The deck drives the clock through 100 ohm into 50 fF, the drive that the bench seq_gates left for 1 kohm. A hand-run copy of the same deck with the clock driven through 1 kohm ran to its end at the fast corner with ipd_ua = 2.573 and idd_ua = 290.3.
+At the fast corner a run on the routed netlist first stopped with "timestep too small" at node clk, on a rising clock edge, while the deck drove the clock through 100 ohm into 50 fF. The power bench now drives it through 1 kohm, as seq_gates does, and `signoff sim signoff/shelt.toml power` at commit c450186 ran to its end at both corners: ipd_ua = 2.573 at fast and idd_ua = 224.15 at tt.
