@@ -441,8 +441,8 @@ no corner.
        PD is high, no clock tree is built on the two small clock nets, and
        the flow's upsized cells are sized down (doc/sequencer.md, section
        6). The power-down row at fast fell from 3.55 to 2.57 uA.
-     - power bench at fast on the routed netlist; make crossed (two of six
-       crossings did not run, see signoff/pending)
+     - power bench at fast on the routed netlist; make crossed, 0.001 to
+       0.48 uA at the six crossings
      - run
    * - FL2
      - The stock flow repairs one corner, and the gated clock reaches the
@@ -460,10 +460,11 @@ no corner.
        clock-holding gate and the reset inverter together.
      - threatens
      - A second kit inverter takes PD to the gate, so that the pin drives
-       the reset inverter alone.
-     - power bench at tt and fast; seq_gates at the crossed corners, where
-       two ss crossings still stopped at a clock edge
-     - open
+       the reset inverter alone, and both benches drive CLK through 1 kohm,
+       about a kit buffer's output resistance, in place of 100 ohm
+       (doc/failures/seq_gates_transient.md).
+     - power bench at tt and fast; seq_gates at the six crossed corners
+     - run
    * - PF1
      - Planted fault: the start-up kick device XMSU drawn 20 um long in
        place of 2 um.

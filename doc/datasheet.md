@@ -102,9 +102,8 @@ The rows in the table below are not met. Each stands in the project's pending li
 | Input-referred noise, stretch goal | 3.56 / 4.37 / 2.71 nA     | 1.5 nA | as above, printed only                                                                                                    |
 | Peaking of the response            | 1.65 / 1.47 / 1.74 dB     | 0.5 dB | mostly the level shifts' 4 MHz bandwidth, about 0.4 dB from the conveyor's common gate                                    |
 | Output error at READY, 200 nA      | 0.25 / 2.01 / 1.21 %      | 2 %    | READY falls on a ring that the level shifts' late release from their parking starts in the precharge                     |
-| Sequencer power-down current       | 0.008 to 0.48 uA          | 0.5 uA | met at four of six crossed corners on the routed netlist; at the other two (ss at 0 C) the bench's transient failed       |
 
-The worst peaking is at 200 nA. The sequencer's share of the power-down current is a budget of the design, recorded by `make crossed` in runs/crossed.txt, and the power-down current of the whole IP meets its limit.
+The worst peaking is at 200 nA. The sequencer's share of the power-down current, a budget of the design of 0.5 uA, is 0.001 to 0.48 uA at the six crossed corners of runs/crossed.txt (`make crossed`, routed netlist), and the power-down current of the whole IP meets its limit.
 
 ## 6 Area
 
