@@ -61,6 +61,8 @@ The flow rows are the stock OpenROAD flow's own slow and fast corners with a 5 %
 | Model cutoff, 1 uA, own window | 0.7 to 1.3 MHz | 0.948 MHz | 0.789 MHz | 1.148 MHz | met |
 | Model DC gain error, 1 uA | 15 % | 1.8 % | 0.3 % | 4.1 % | met |
 
+The output errors at READY are those of the three corners alone. At the slow process, 1.32 V and 0 C, inside the operating conditions, the output at 200 nA is still far from its final value when READY rises and settles about 3 us later, so that row fails there by far more than at slow. The THD row is the model's own figure and lies below the transistors' distortion at the same condition, so it is not the chip's THD.
+
 The three planted faults of this configuration (a bias resistor drawn short, which moves the model's cutoff out of its window; the start-up kick drawn ten times too long, which the startup row catches at slow; and a precharge phase one cycle short in the RTL, which the sequencer bench catches) were each caught in that run, and the drawn core's layout fault is caught by signoff/shelt_core.toml. The whole bench also prints each bias line's settling time after PD falls; the bias phase ends about 2.4 us after the fall, and the line filters stay shorted through the precharge. In that run NB, PB, NS, NC and the replica's PBP settled within 2 % in 1.71 / 1.82 / 2.33 / 2.13 / 0.95 us at tt, 2.13 / 2.41 / 2.85 / 2.61 / 1.12 us at slow and 1.64 / 1.58 / 2.91 / 2.86 / 0.86 us at fast. The blocks' shortest benches at six crossings of supply, temperature and process are recorded by `make crossed` in runs/crossed.txt. The design review record is doc/design_review.rst, the datasheet doc/datasheet.md, and each design failure has a note in doc/failures/.
 
 ### 2.1 Drawn core

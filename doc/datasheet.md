@@ -63,12 +63,12 @@ The figures come from the runs in the table below. Run R1 is that of the SHELT R
 | R3  | `signoff run signoff/shelt.toml`, clean-clone CI          | 99b621e | response, transfer and wake-up plots |
 | R4  | `signoff sim signoff/shelt.toml noise --corner C`, each C | 07272cf | noise density plot                   |
 
-The view column says what was simulated. "Extracted" is the whole circuit with the drawn core extracted with its wiring capacitance and the other blocks as schematics with estimated wire loads. "Schematic" is the bias block alone, "RTL" is the sequencer's Icarus testbench, "routed" the sequencer's netlist from the OpenROAD flow with its extracted wiring capacitance, and "model" the Verilog-A model fitted at each corner. Typical figures are taken at tt, and minimum and maximum over the three corners and, for the DC rows, the mismatch samples. Where a row is itself a worst over input currents, mismatch samples or loops, R1 recorded only that worst, so the typical column gives the worst at tt and the maximum the worst over the corners. The table below gives the characteristics.
+The view column says what was simulated. "Extracted" is the whole circuit with the drawn core extracted with its wiring capacitance and the other blocks as schematics with estimated wire loads. "Schematic" is the bias block alone, "RTL" is the sequencer's Icarus testbench, "routed" the sequencer's netlist from the OpenROAD flow with its extracted wiring capacitance, and "model" the Verilog-A model fitted at each corner. Typical figures are taken at tt, and minimum and maximum over the three corners. Only the DC transfer row also includes the mismatch samples. Where a row is itself a worst over input currents, mismatch samples or loops, R1 recorded only that worst, so the typical column gives the worst at tt and the maximum the worst over the corners. The table below gives the characteristics.
 
 | Parameter                    | Condition                                                 | Min   | Typ            | Max   | Unit         | Limit      | View      | Run    | State   |
 |------------------------------|-----------------------------------------------------------|-------|----------------|-------|--------------|------------|-----------|--------|---------|
 | DC transfer error            | 200 nA to 50 uA, worst of nominal and 16 mismatch samples |       | 8.5            | 11.8  | % of reading | 15 max     | extracted | R1, R2 | met     |
-| Sense node error             | 200 nA to 50 uA, from 0.4 V                               |       | 2.1            | 5.0   | mV           | 25 max     | extracted | R1, R2 | met     |
+| Sense node error             | 200 nA to 50 uA, from 0.4 V, nominal worst at tt, slow and fast; mismatch moves it several times further and is not included |       | 2.1            | 5.0   | mV           | 25 max     | extracted | R1, R2 | met     |
 | Cutoff frequency, -3 dB      | 1 to 30 uA                                                | 0.737 | 0.907 to 0.979 | 1.220 | MHz          | 0.7 to 1.3 | extracted | R1     | met     |
 | Cutoff shift                 | 1 to 30 uA, (highest - lowest) / lowest                   |       | 7.9            | 7.9   | %            | 15 max     | extracted | R1     | met     |
 | Peaking of the response      | 200 nA to 30 uA, against the gain at 10 kHz               |       | 1.65           | 1.74  | dB           | 0.5 max    | extracted | R1     | not met |
@@ -76,7 +76,7 @@ The view column says what was simulated. "Extracted" is the whole circuit with t
 | Gain error at 100 kHz        | 10 uA with 50 % modulation, after READY                   |       | 0.18           | 3.6   | %            | 15 max     | extracted | R1     | met     |
 | Power-down to READY          | 10 uA                                                     |       | 4.85           | 4.85  | us           | 5 max      | extracted | R1     | met     |
 | Output error at READY        | 10 uA, against the final output                           |       | 0.09           | 0.46  | %            | 2 max      | extracted | R1     | met     |
-| Output error at READY        | 200 nA, against the final output                          |       | 0.25           | 2.01  | %            | 2 max      | extracted | R1     | not met |
+| Output error at READY        | 200 nA, against the final output, at tt, slow and fast only |       | 0.25           | 2.01  | %            | 2 max      | extracted | R1     | not met |
 | Output error at READY        | 50 uA, against the final output                           |       | 0.06           | 0.34  | %            | 2 max      | extracted | R1     | met     |
 | Output after a starved start | 15 us after start, worst of 200 nA, 1 uA and 50 uA        |       | 2.6            | 4.0   | %            | 15 max     | extracted | R1     | met     |
 | Supply current               | 10 uA, tt only                                            |       | 224            |       | uA           | 450 max    | extracted, routed | R1 | met |
@@ -88,7 +88,7 @@ The view column says what was simulated. "Extracted" is the whole circuit with t
 | Sequencer hold slack         | flow's slow and fast corners, 5 % derate                  | 0.080 | 0.175          |       | ns           | 0 min      | routed    | R1     | met     |
 | Sequencer routing violations | the flow's own checks                                     |       | 0              |       |              | 0 max      | routed    | R1     | met     |
 | Model cutoff error           | model against the transistors, 1 uA                       | 0.4   | 3.1            | 5.0   | %            | 10 max     | model     | R1     | met     |
-| Model THD                    | 100 kHz, 10 uA with 50 % modulation                       | -72.8 | -70.6          | -68.1 | dBc          | -40 max, goal | model  | R1     | met     |
+| Model THD                    | 100 kHz, 10 uA with 50 % modulation, the model's own figure, below the transistors' distortion, so not the chip's THD | -72.8 | -70.6          | -68.1 | dBc          | -40 max, goal | model  | R1     | met     |
 
 The sequencer's setup and hold rows give the flow's slow corner as min or typ and its fast corner beside it, from one run of the flow. The peaking, the output errors at READY at 200 nA and 50 uA and the starved start are the project's own rows. The others are rows of the specification.
 
@@ -101,7 +101,7 @@ The rows in the table below are not met. Each stands in the project's pending li
 | Input-referred noise               | 3.56 / 4.37 / 2.71 nA     | 3 nA   | after five recorded attempts the rest is spread over the elements, so filtering more bias lines cannot reach 3 nA at slow |
 | Input-referred noise, stretch goal | 3.56 / 4.37 / 2.71 nA     | 1.5 nA | as above, printed only                                                                                                    |
 | Peaking of the response            | 1.65 / 1.47 / 1.74 dB     | 0.5 dB | mostly the level shifts' 4 MHz bandwidth, about 0.4 dB from the conveyor's common gate                                    |
-| Output error at READY, 200 nA      | 0.25 / 2.01 / 1.21 %      | 2 %    | READY falls on a ring that the level shifts' late release from their parking starts in the precharge                     |
+| Output error at READY, 200 nA      | 0.25 / 2.01 / 1.21 %      | 2 %    | READY falls on a ring that the level shifts' late release from their parking starts in the precharge. At the slow process, 1.32 V and 0 C the output is still far from its final value when READY rises and settles about 3 us later, so the row fails there by far more than at slow |
 
 The worst peaking is at 200 nA. The sequencer's share of the power-down current, a budget of the design of 0.5 uA, is 0.001 to 0.48 uA at the six crossed corners of runs/crossed.txt (`make crossed`, routed netlist), and the power-down current of the whole IP meets its limit.
 
@@ -169,5 +169,5 @@ The model bench of signoff/shelt.toml fits the parameters at each corner from bl
 | DC gain error, %                     | 1.8    | 0.3    | 4.1    | 15 max         |
 | THD at 100 kHz, dBc                  | -70.6  | -68.1  | -72.8  | -40 max, goal  |
 
-The model's input noise (3.16, 3.56 and 2.51 nA at tt, slow and fast, at commit 1ad336d) is fitted below the cutoff and lies under the transistors' figure of section 4, because it leaves out the noise above the cutoff. Its distortion against frequency and depth is recorded by `make thd` in runs/model_thd.txt.
+The model's input noise (3.16, 3.56 and 2.51 nA at tt, slow and fast, at commit 1ad336d) is fitted below the cutoff and lies under the transistors' figure of section 4, because it leaves out the noise above the cutoff. The distortion figures above and the record of distortion against frequency and depth that `make thd` writes in runs/model_thd.txt are the model's own. The transistors distort markedly more at the same 100 kHz, 10 uA and 50 % condition, though still well inside the -40 dBc goal, so these figures are not the chip's THD and the records are not a figure of the chip.
 
