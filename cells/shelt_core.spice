@@ -33,9 +33,11 @@ XIPN  PARK  PARK_N VSS VSS sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.7u
 
 * NB: two units of IU into a two-unit diode, under a second diode whose
 * gate IB cascodes the PB copy, so that copy sees the diode's own drain
-* voltage
+* voltage. The line runs at half the density of the first core (W/L 1/2
+* a unit), which lowers its sinks' saturation voltage by about 60 mV at
+* 85 C, where the integrator elements' follower sinks sit lowest.
 XMNC  IB  IB  NBD VSS sg13_lv_nmos w=2u ng=2 l=4u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-XMNB  NBD NBD VSS VSS sg13_lv_nmos w=4u ng=2 l=8u ad=1.4p as=1.4p pd=9u ps=9u
+XMNB  NBD NBD VSS VSS sg13_lv_nmos w=8u ng=4 l=8u ad=2.7p as=2.7p pd=17u ps=17u
 XRNB  NBD NB  VSS rppd w=0.5u l=96u b=7
 XSNB  NB  PARK NBD VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
 XSNP  NB  PRE  NBD VSS sg13_lv_nmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.7u ps=2.7u
@@ -45,7 +47,7 @@ XCFN  NB  VSS cap_cmim w=40u l=40u
 * long, against 8 um in the charge sources, to keep the line light, which
 * moves IU of the integrators by a few percent and the cutoff with it
 XMNQ  PBD IB  PQ  VSS sg13_lv_nmos w=8u ng=8 l=4u ad=2.7p as=2.7p pd=17u ps=17u
-XMNP  PQ  NBD VSS VSS sg13_lv_nmos w=16u ng=8 l=8u ad=5.4p as=5.4p pd=35u ps=35u
+XMNP  PQ  NBD VSS VSS sg13_lv_nmos w=32u ng=16 l=8u ad=11p as=11p pd=70u ps=70u
 XMPB  PBD PBD VDD VDD sg13_lv_pmos w=96u ng=12 l=4u ad=33p as=33p pd=195u ps=195u
 XRPB  PBD PB  VSS rppd w=0.5u l=48u b=3
 XSPB  PB  PARK_N PBD VDD sg13_lv_pmos w=6u l=0.13u ad=2p as=2p pd=12.7u ps=12.7u

@@ -18,7 +18,7 @@ XTE4  VDD IN  D   NB  PB  EN  EN  VDD VSS shelt_te
 * output elements 1.5 to 4 % more current than the feedback element
 XMEC  OUT GC  D   D   sg13_lv_pmos w=160u ng=32 l=0.5u ad=27p as=27p pd=192u ps=192u
 XMNF  VDD IN  GC  VSS sg13_lv_nmos w=2u l=4u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-XMNS  GC  NB  VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMNS  GC  NB  VSS VSS sg13_lv_nmos w=4u l=8u ad=1.4p as=1.4p pd=8.7u ps=8.7u
 
 * feedback element into X
 XTF   VDD IN  FB  NB  PB  EN  EN  VDD VSS shelt_te

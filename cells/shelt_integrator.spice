@@ -10,9 +10,11 @@
 * input element, E on the capacitor node
 XTA   STATE IN  VSS NB  VDD VSS shelt_te_int
 
-* charge source, 2 units of the PB line; VSD stays above 0.15 V
-XMC1  STATE PB  VDD VDD sg13_lv_pmos w=24.4u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
-XMC2  STATE PB  VDD VDD sg13_lv_pmos w=24.4u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
+* charge source, 2 units of the PB line, 3 % wide to balance the input
+* element's drain at VSS against the level shift's at CS; VSD stays
+* above 0.18 V
+XMC1  STATE PB  VDD VDD sg13_lv_pmos w=24.72u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
+XMC2  STATE PB  VDD VDD sg13_lv_pmos w=24.72u ng=3 l=8u ad=8.2p as=8.2p pd=49u ps=49u
 
 * level shift down by VEB at IU, as an active diode: its C is held by a
 * one-unit sink and lifted into B by a PMOS follower, because VEB of this
@@ -29,7 +31,9 @@ XMS   MS  NS  VSS VSS sg13_lv_nmos w=16u ng=4 l=16u ad=5.4p as=5.4p pd=35u ps=35
 * dominant pole of the active diode: gm of the shift at IU into 1.2 pF puts
 * its crossing near 6 MHz, under the follower and output-gate poles
 XCC   CS  VSS cap_cmim w=28u l=28u
-XMF   VSS CS  OUTF OUTF sg13_lv_pmos w=32u ng=8 l=0.5u ad=11p as=11p pd=70u ps=70u   $ wide, so CS keeps the sink cascode saturated at slow
+* follower 96u wide, so that CS sits high enough for the sink's cascode at
+* 30 uA, 1.08 V and 85 C; at 32u it was 50 mV over MS there
+XMF   VSS CS  OUTF OUTF sg13_lv_pmos w=96u ng=24 l=0.5u ad=33p as=33p pd=210u ps=210u
 XMFB  OUTF PB  VDD VDD sg13_lv_pmos w=18u ng=3 l=2u ad=6.1p as=6.1p pd=37u ps=37u
 
 * parking: until the precharge the level shift's output and drain are held

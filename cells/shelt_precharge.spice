@@ -15,16 +15,20 @@
 * of the integrator elements. The replica stays biased after the
 * precharge: switched off with PRE, its output rose while the switches
 * were still closing and kicked both states by about 20 mV.
-XMNB  IB IB VSS VSS sg13_lv_nmos w=2u l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
-XMNP  PBP IB VSS VSS sg13_lv_nmos w=8u ng=4 l=8u ad=2.7p as=2.7p pd=17u ps=17u
+* diode in 2 um fingers, as the core's NB diode is: the follower sink is
+* 16 um long, and its ratio to a diode of another finger width moved the
+* replica's level by 9 mV
+XMNB  IB IB VSS VSS sg13_lv_nmos w=4u ng=2 l=8u ad=0.68p as=0.68p pd=4.7u ps=4.7u
+XMNP  PBP IB VSS VSS sg13_lv_nmos w=16u ng=8 l=8u ad=5.4p as=5.4p pd=35u ps=35u
 XMPB  PBP PBP VDD VDD sg13_lv_pmos w=48u ng=6 l=4u ad=16p as=16p pd=98u ps=98u
 
 * ---------------------------------------------------------------------------
 * Replica at 8 IU
 * ---------------------------------------------------------------------------
-* 1.6 % wide, as the integrators' net charge is: their charge units are
-* widened to balance the input element's drain against the level shift's
-XMS   REP PBP VDD VDD sg13_lv_pmos w=195u ng=24 l=8u ad=65p as=65p pd=390u ps=390u
+* sized so that each output device carries what the input element of an
+* integrator carries at rest, within 1.5 %: the replica's level then
+* matches the state within 0.3 mV at slow and 1.6 mV at tt and fast
+XMS   REP PBP VDD VDD sg13_lv_pmos w=191u ng=24 l=8u ad=65p as=65p pd=390u ps=390u
 * one integrator-kind element with eight output devices on one follower:
 * each output device and the follower run at the density of the integrator
 * elements, so the level matches, while X sees one follower gate
@@ -36,8 +40,8 @@ XRM5  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44
 XRM6  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 XRM7  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 XRM8  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
-XRF   VDD VLOG GR GR  sg13_lv_nmos w=4u  l=16u ad=0.9p as=0.9p pd=5.8u ps=5.8u
-XRB   GR  IB VSS VSS sg13_lv_nmos w=4u  l=16u ad=0.9p as=0.9p pd=5.8u ps=5.8u
+XRF   VDD VLOG GR GR  sg13_lv_nmos w=5u  l=16u ad=1.1p as=1.1p pd=6.8u ps=6.8u
+XRB   GR  IB VSS VSS sg13_lv_nmos w=8u  l=16u ad=1.7p as=1.7p pd=9.8u ps=9.8u
 XRC   VLOG GR cap_cmim w=8u l=8u
 
 * ---------------------------------------------------------------------------

@@ -19,16 +19,18 @@ XMR   R   G   VDD VDD sg13_lv_pmos w=2u  l=1u ad=0.68p as=0.68p pd=4.7u ps=4.7u
 * four fingers, because its offset enters the loop directly
 XMF   VDD B   SF  SF  sg13_lv_nmos w=80u ng=4 l=1u ad=14p as=14p pd=82u ps=82u
 
-* level shift of about 6 IU x RS (0.2 V at tt) lifts VEB so the compressor diode
+* level shift of 4 IU x RS (0.13 V at tt) lifts VEB so the compressor diode
 * keeps its drain in saturation at 100 nA; RS is wide so its mismatch stays
-* under 0.2 mV, and low so that RS with the gate load sits near 25 MHz
+* under 0.2 mV, and low so that RS with the gate load sits near 25 MHz.
+* The shift is PTAT and lowers X, under which every integrator node hangs:
+* at 6 IU the integrators' sinks left saturation at 30 uA, 1.08 V and 85 C.
 XRS   G   SF  VSS rppd w=2u l=43u b=3
-XMU   G   PB  VDD VDD sg13_lv_pmos w=72u ng=9 l=4u ad=24p as=24p pd=145u ps=145u
+XMU   G   PB  VDD VDD sg13_lv_pmos w=48u ng=6 l=4u ad=16p as=16p pd=98u ps=98u
 
-* follower sink: 10 units of IU, of which 6 return through RS, so the
-* follower runs at 4 IU (6 uA at tt) for its noise; 78 um2, because a
-* mismatch of the sink moves the follower's current 2.5 times as much
-XMB   SF  NB  VSS VSS sg13_lv_nmos w=14u ng=5 l=5.6u ad=4.8p as=4.8p pd=29u ps=29u
+* follower sink: 10 units of IU, of which 4 return through RS, so the
+* follower runs at 6 IU (9 uA at tt) for its noise; 157 um2, because a
+* mismatch of the sink moves the follower's current 1.7 times as much
+XMB   SF  NB  VSS VSS sg13_lv_nmos w=28u ng=5 l=5.6u ad=9.5p as=9.5p pd=45u ps=45u
 
 * predistortion: the replica current, mirrored 16 times, is added to the
 * follower, which lifts its VGS as the output leaves weak inversion;
@@ -60,14 +62,17 @@ XMEN  G   GN  VDD VDD sg13_lv_pmos w=2u l=0.13u ad=0.68p as=0.68p pd=4.7u ps=4.7
 * output device in weak inversion at IU
 XM0   C   G   E   E   sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 
-* dense follower in the isolated p-well, VGS about 0.55 V at IU, which
-* keeps the charge sources 0.3 V or more from VDD; its offset enters the
-* loop directly, so it is 64 um2 (0.5 mV)
-XMF   VDD B   G   G   sg13_lv_nmos w=4u  l=16u ad=0.9p as=0.9p pd=5.8u ps=5.8u
+* dense follower in the isolated p-well, VGS about 0.4 V at IU. Its width
+* splits the room between the charge sources above the state and the sink
+* below G: 5u leaves both about 60 mV over their saturation voltage at the
+* worst ends of the range (1.08 V, 0 C at 200 nA and 85 C at 30 uA). Its
+* offset enters the loop directly, so it is 80 um2
+XMF   VDD B   G   G   sg13_lv_nmos w=5u  l=16u ad=1.1p as=1.1p pd=6.8u ps=6.8u
 
-* follower sink, one unit of IU; its current sets the follower's VGS, so it
-* is 64 um2 as well
-XMB   G   NB  VSS VSS sg13_lv_nmos w=4u  l=16u ad=0.9p as=0.9p pd=5.8u ps=5.8u
+* follower sink, one unit of the NB line; its current sets the follower's
+* VGS, so it is 128 um2. Its length is twice the NB diode's, and it runs
+* at about 1.4 to 1.8 units; the precharge replica copies the same pair.
+XMB   G   NB  VSS VSS sg13_lv_nmos w=8u  l=16u ad=1.7p as=1.7p pd=9.8u ps=9.8u
 
 * compensation from B to the output gate
 XCC   B   G   cap_cmim w=8u l=8u

@@ -40,27 +40,27 @@ te_run {
     #              gen            w       l      nf    row
     set size {
         MNC   {sg13_lv_nmos   1       4      2     2 }
-        MNB   {sg13_lv_nmos   2       8      2     2 }
+        MNB   {sg13_lv_nmos   2       8      4     4 }
         MNQ   {sg13_lv_nmos   1       4      8     8 }
-        MNP   {sg13_lv_nmos   2       8      8     4 }
+        MNP   {sg13_lv_nmos   2       8      16    4 }
         MPB   {sg13_lv_pmos   8       4      12    6 }
         MRC   {sg13_lv_nmos   8       2      16    8 }
         MCD   {sg13_lv_nmos   3       4      2     2 }
         MCP   {sg13_lv_pmos   8       8      6     6 }
         MSC   {sg13_lv_nmos   8       2      8     8 }
-        MF    {sg13_lv_pmos   4       0.5    8     8 }
+        MF    {sg13_lv_pmos   4       0.5    24    8 }
         MFB   {sg13_lv_pmos   6       2      3     3 }
         KO    {sg13_lv_pmos   2       0.13   1     1 }
         KC    {sg13_lv_pmos   1       0.13   1     1 }
         MPX   {sg13_lv_pmos   4       0.13   1     1 }
         MEC   {sg13_lv_pmos   5       0.5    32    16}
         MNF   {sg13_lv_nmos   2       4      1     1 }
-        MNS   {sg13_lv_nmos   2       8      1     1 }
+        MNS   {sg13_lv_nmos   4       8      1     1 }
         IPN   {sg13_lv_nmos   0.5     0.13   1     1 }
         IPP   {sg13_lv_pmos   1       0.13   1     1 }
         SN    {sg13_lv_nmos   1       0.13   1     1 }
         SP    {sg13_lv_pmos   6       0.13   1     1 }
-        MC    {sg13_lv_pmos   8.13    8      6     - }
+        MC    {sg13_lv_pmos   8.24    8      6     - }
         MRP   {sg13_lv_pmos   7.92    8      6     - }
         MS    {sg13_lv_nmos   4       16     4     - }
         MR    {sg13_lv_nmos   4       16     8     - }

@@ -42,7 +42,7 @@ te_run {
     set y [expr {[lindex $r0 1] - 0.35 - 3.0 - 0.6}]
     set r1 [mos sg13_lv_pmos mr   0 $y    2    1    1   R  G   VDD VDD]
     set r2 [mos sg13_lv_pmos men  0 [below $r1] 2 0.13 1   G  GN  VDD VDD]
-    set r3 [mos sg13_lv_pmos mu   0 [below $r2] 8 4    9   G  PB  VDD VDD]
+    set r3 [mos sg13_lv_pmos mu   0 [below $r2] 8 4    6   G  PB  VDD VDD]
     rect nwell -0.6 [expr {[lindex $r3 1] - 0.35}] [expr {[lindex $r3 2] + 0.4}] [expr {$y + 0.6}]
     set wellbottom [expr {[lindex $r3 1] - 0.35}]
 
@@ -71,7 +71,7 @@ te_run {
     # NMOS rows in the substrate, 1.0 clear of the buried layer (NBL.e) and the ring
     # -----------------------------------------------------------------------
     set y [expr {$ay0 - 2.1 - 1.4}]
-    set rb  [mos sg13_lv_nmos mb  0 $y    2.8  5.6  5   SF NB  VSS VSS]
+    set rb  [mos sg13_lv_nmos mb  0 $y    5.6  5.6  5   SF NB  VSS VSS]
     set rs  [mos sg13_lv_nmos mms 0 [below $rb] 4 0.13 2 MS EN VSS VSS]
     set rd  [mos sg13_lv_nmos md  0 [below $rs] 1   6    1   R  R   MS  VSS sep]
     set rm1 [mos sg13_lv_nmos mm1 0 [below $rd] 1   6    8   SF R   MS  VSS sep]
