@@ -27,7 +27,7 @@ XMPB  PBP PBP VDD VDD sg13_lv_pmos w=48u ng=6 l=4u ad=16p as=16p pd=98u ps=98u
 * ---------------------------------------------------------------------------
 * sized so that each output device carries what the input element of an
 * integrator carries at rest, within 1.5 %: the replica's level then
-* matches the state within 0.3 mV at slow and 1.6 mV at tt and fast
+* matches the state within 0.1 mV at slow and 1.7 mV at tt and fast
 XMS   REP PBP VDD VDD sg13_lv_pmos w=191u ng=24 l=8u ad=65p as=65p pd=390u ps=390u
 * one integrator-kind element with eight output devices on one follower:
 * each output device and the follower run at the density of the integrator
@@ -40,7 +40,7 @@ XRM5  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44
 XRM6  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 XRM7  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
 XRM8  VSS GR  REP REP sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44u
-XRF   VDD VLOG GR GR  sg13_lv_nmos w=5u  l=16u ad=1.1p as=1.1p pd=6.8u ps=6.8u
+XRF   VDD VLOG GR GR  sg13_lv_nmos w=5.5u l=16u ad=1.2p as=1.2p pd=7.3u ps=7.3u
 XRB   GR  IB VSS VSS sg13_lv_nmos w=8u  l=16u ad=1.7p as=1.7p pd=9.8u ps=9.8u
 XRC   VLOG GR cap_cmim w=8u l=8u
 

@@ -64,10 +64,10 @@ XM0   C   G   E   E   sg13_lv_pmos w=20u ng=10 l=1u ad=4.0p as=4.8p pd=40u ps=44
 
 * dense follower in the isolated p-well, VGS about 0.4 V at IU. Its width
 * splits the room between the charge sources above the state and the sink
-* below G: 5u leaves both about 60 mV over their saturation voltage at the
-* worst ends of the range (1.08 V, 0 C at 200 nA and 85 C at 30 uA). Its
-* offset enters the loop directly, so it is 80 um2
-XMF   VDD B   G   G   sg13_lv_nmos w=5u  l=16u ad=1.1p as=1.1p pd=6.8u ps=6.8u
+* below G: 5.5u leaves both 50 to 70 mV over their saturation voltage at
+* the worst ends of the range (1.08 V, 0 C at 200 nA and 85 C at 30 uA).
+* Its offset enters the loop directly, so it is 88 um2
+XMF   VDD B   G   G   sg13_lv_nmos w=5.5u l=16u ad=1.2p as=1.2p pd=7.3u ps=7.3u
 
 * follower sink, one unit of the NB line; its current sets the follower's
 * VGS, so it is 128 um2. Its length is twice the NB diode's, and it runs

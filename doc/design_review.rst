@@ -391,6 +391,14 @@ it answers and against the cases that it could open.
        cancelled bypass charge, both in the drawn core.
      - wakeup_200n at every corner
      - open
+   * - CR7
+     - At ss, 1.08 V and 85 C, X fell to 0.57 V at 30 uA and the integrator
+       sinks left saturation (cutoff 0.654 MHz, shift 18.6 %).
+     - blocks
+     - Level shift at 4 IU, NB at half density, wider followers
+       (doc/failures/cutoff_slow_hot.md).
+     - cutoff rows at slow, 85 C
+     - run
 
 5 Model, sequencer flow and planted faults
 ==========================================

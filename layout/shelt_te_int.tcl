@@ -22,7 +22,7 @@ te_run {
     # device sizes: per-finger w, l, fingers (cells/shelt_te.spice)
     #          w    l    nf
     set M0  {  2    1    10 }
-    set MF  {  5    16   1  }
+    set MF  {  5.5  16   1  }
     set MB  {  8    16   1  }
     set CC  8
 

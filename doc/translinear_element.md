@@ -10,8 +10,8 @@ Two kinds are used. They differ in follower density, so their VEB differ by abou
 
 | Kind | Used in | Output device | Follower | Extra |
 |------|---------|---------------|----------|-------|
-| log (shelt_te) | compressor, 4 expander elements, feedback element | 40u/1u in 20 fingers | 40u/1u at 4 IU | replica finger, predistortion mirror x16, level shift 6 IU x 22 kohm, power-down switches |
-| integrator (shelt_te_int) | input and level-shift elements of both integrators (the precharge replica copies its sizes) | 20u/1u in 10 fingers | 3u/12u at IU | none |
+| log (shelt_te) | compressor, 4 expander elements, feedback element | 40u/1u in 20 fingers | 80u/1u in 4 fingers at 6 IU | replica finger, predistortion mirror x16, level shift 4 IU x 22 kohm, power-down switches |
+| integrator (shelt_te_int) | input and level-shift elements of both integrators (the precharge replica copies its sizes) | 20u/1u in 10 fingers | 5.5u/16u on an 8u/16u sink | none |
 
 The log kind spans 200 nA to 50 uA and leaves weak inversion above a few microamperes. One finger of its output device (1/20) is a replica whose current, mirrored 16 times, is added to the follower's current. The follower's VGS then rises with the output current and lifts the output device's VSG faster than VEB, which is the predistortion of the published element, made with a mirrored copy of the element's own current. The replica's source is on VDD rather than on E, so E and C carry the same current. This kind is only used with E on VDD.
 
@@ -31,9 +31,17 @@ E and C currents agree within 0.25 % for the log kind and within 0.001 % for the
 
 ## 3 Level plan
 
-The levels are held with VDD emitters and two kinds of element, not with an emitter rail. The log kind's VEB at 50 uA is 0.49 V at the slow corner, so X stays near 1.08 - 0.49 = 0.59 V, above the 0.55 V that the common gate needs, and the emitter rail is not needed.
+The levels are held with VDD emitters and two kinds of element, not with an emitter rail. X is VDD less the log kind's VEB, and every integrator node follows it at rest: the states sit at X plus the integrator kind's VEB at IU (within about 40 mV of X), the integrator followers' outputs G a follower VGS (about 0.4 V) below X, and the level shifts' CS nodes a PMOS follower VSG below X. The room is therefore bounded from both sides. At 200 nA and 0 C, where X is highest, the charge sources above the states need their saturation voltage. At 30 to 50 uA and 85 C with 1.08 V, where X is lowest, the followers' sinks below G and the sink cascodes below CS need theirs.
 
-The capacitor nodes sit at VDD - VEB,log(IIN/2) + VEB,int(IU). With the log kind at 0.19 V or more at 100 nA (fast corner) and the integrator kind between about -0.08 V (fast) and 0 V (slow) at IU, since its follower was made 3u/12u to give the charge sources more room, they stay 0.26 V or more below VDD, above the 0.15 V that the charge sources need. The dc bench prints these margins at every input current.
+The table below gives the smallest room over the saturation voltage that ngspice reports for each of these devices, from hand operating-point runs of the schematic at 200 nA, 1, 30 and 50 uA at tt, slow and fast and at ss, tt and ff with 1.08 V and 85 C and with 1.32 V and 0 C (commit c0b4b5f, the sizes of this revision).
+
+| Device                                   | Smallest room | Where                       |
+|------------------------------------------|---------------|-----------------------------|
+| charge sources, VDD less the state       | 59 mV         | 200 nA, slow                |
+| integrator follower sinks, at G          | 67 mV at 30 uA, 42 mV at 50 uA | ss, 1.08 V, 85 C |
+| level-shift sink cascodes, CS less MS    | 53 mV at 30 uA, 28 mV at 50 uA | ss, 1.08 V, 85 C |
+
+The window is set by the log kind's level shift (4 IU through RS), which moves X and all these nodes together, by the integrator follower's width, which moves room from the charge sources to the sinks, and by the NB line's density, which sets the sinks' saturation voltage. X stays 0.1 V or more above the 0.55 V that the common gate needs, and the dc bench prints X's margin and the states' margins at every input current.
 
 The level shifts between the integrators are integrator-kind elements connected as active diodes (a PMOS follower from C to B), because the integrator kind's VEB is near zero and a plain diode would leave its output device without drain voltage.
 
