@@ -107,18 +107,18 @@ The worst peaking is at 200 nA. The sequencer's share of the power-down current,
 
 ## 6 Area
 
-The drawn core measures 683.2 x 261.5 um (178,640 um2), as reported by `signoff run signoff/shelt_core.toml`, which also checks its DRC and LVS. Its devices take 25,680 um2 of drawn device area (MOS gate W x L, rppd W x L, cap_cmim W x L) in its schematic, so the core is drawn at 6.96 times its device area.
+The drawn core measures 683.2 x 267.8 um (182,951 um2), as reported by `signoff run signoff/shelt_core.toml`, which also checks its DRC and LVS. Its devices take about 26,180 um2 of drawn device area (MOS gate W x L, rppd W x L, cap_cmim W x L) in its schematic, so the core is drawn at 6.99 times its device area.
 
-The blocks that are not drawn are estimated in the table below. The conveyor, the bias block and the precharge replica are given their schematic device area, with the bias block's pnpMPA by its collector area, times the core's factor of 6.96. The sequencer is the block that the OpenROAD flow places and routes (`make flow`): 71 cells and 1,065 um2 of cell area in a die of 9,137 um2 at 31 % core utilisation.
+The blocks that are not drawn are estimated in the table below. The conveyor, the bias block and the precharge replica are given their schematic device area, with the bias block's pnpMPA by its collector area, times the core's factor of 6.99. The sequencer is the block that the OpenROAD flow places and routes (`make flow`): 71 cells and 1,065 um2 of cell area in a die of 9,137 um2 at 31 % core utilisation.
 
 | Block             | Device or cell area | Area        | Source                   |
 |-------------------|---------------------|-------------|--------------------------|
-| Core              | 25,680 um2          | 178,640 um2 | drawn                    |
-| Bias              | 3,250 um2           | 22,600 um2  | estimated                |
-| Precharge replica | 2,190 um2           | 15,200 um2  | estimated                |
-| Conveyor          | 1,370 um2           | 9,500 um2   | estimated                |
+| Core              | 26,180 um2          | 182,951 um2 | drawn                    |
+| Bias              | 3,250 um2           | 22,700 um2  | estimated                |
+| Precharge replica | 2,330 um2           | 16,300 um2  | estimated                |
+| Conveyor          | 1,370 um2           | 9,600 um2   | estimated                |
 | Sequencer         | 1,065 um2           | 9,137 um2   | routed                   |
-| IP                |                     | 235,000 um2 | drawn core, routed sequencer and estimates |
+| IP                |                     | 241,000 um2 | drawn core, routed sequencer and estimates |
 
 The whole IP is therefore about 0.24 mm2, before the wiring between blocks and any pads. The core is loosely packed, so the estimate is high for a block drawn more densely.
 

@@ -46,3 +46,7 @@ The sinks and the integrator-kind follower keep their W/L, so that their current
 After the resizing no group holds more than a fifth of the variance. The largest at slow and 200 nA are the integrator-kind output device (18 %), follower (17 %) and sink (16 %), and the log-kind level-shift source (16 %). At 50 uA the replica gives 17 %.
 
 Three further steps were tried and not kept. A two-finger replica with a two-finger diode halved the replica's share but moved the cutoff at 30 uA by 1 % and raised the highest cutoff at fast to 1.313 MHz. An integrator-kind follower of 6u/24u raised the ac bench's peaking at tt by 0.05 dB. A log-kind follower sink of 20u/8u slowed the NB line to 2.65 us at slow against a bias phase of 2.6 us. The level-shift source XMU was left at 72u/4u, because the six of them already carry about half of the PB line's gate area.
+
+## 4 Sizes since this split
+
+The split above was made on the sizes of section 3. The room at 1.08 V and 85 C (doc/failures/cutoff_slow_hot.md) later changed four of these devices, and the split has not been rerun on them: the integrator-kind follower is 5.5u/16u and its sink 8u/16u on an NB line of half the density, the log-kind follower sink is 28u/5.6u, and the level-shift source XMU is 48u/4u at 4 IU. The DC transfer over the 16 mismatch samples is held by the dc bench at every corner.

@@ -27,4 +27,4 @@ The ten largest devices are listed below as shares of the output noise power. Th
 
 The noise is now spread over the elements. Before the bias lines were filtered, the bias block and the line diodes gave about half of the output noise power (the beta multiplier's diode alone 11.5 % at tt), and the bias-block share rose to two thirds when the lines were first driven by five and eight units of IU without a filter. Common noise on IU does not cancel in the loop above the cutoff, because it moves the level shifts at once and the states only through C1 and C2, so the NB and PB lines are low-passed near 60 kHz by rppd resistors into their own gate capacitance. The resistors' own noise lies below that corner, where it moves IU slowly and cancels in the loop.
 
-What is left is set by the element currents. The log elements' level-shift sources (MU, 6 IU through 22 kohm) cannot be made quieter by a longer device, because at the fast corner and 200 nA they already run with about 0.1 V across them. Integrator 2's level shift, whose noise reaches the output with the least filtering, gives about a fifth of the power. Its follower and sink would halve their share at twice their current, and the integrator devices as a whole fall with more IU and C1 and C2 scaled to keep the cutoff. Neither has been done; the noise row stays open in signoff/pending.
+What is left is set by the element currents. The log elements' level-shift sources (MU, then 6 IU through 22 kohm, now 4 IU) cannot be made quieter by a longer device, because at the fast corner and 200 nA they already run with about 0.1 V across them. Integrator 2's level shift, whose noise reaches the output with the least filtering, gives about a fifth of the power. Its follower and sink would halve their share at twice their current, and the integrator devices as a whole fall with more IU and C1 and C2 scaled to keep the cutoff. Neither has been done; the noise row stays open in signoff/pending.

@@ -33,12 +33,12 @@ E and C currents agree within 0.25 % for the log kind and within 0.001 % for the
 
 The levels are held with VDD emitters and two kinds of element, not with an emitter rail. X is VDD less the log kind's VEB, and every integrator node follows it at rest: the states sit at X plus the integrator kind's VEB at IU (within about 40 mV of X), the integrator followers' outputs G a follower VGS (about 0.4 V) below X, and the level shifts' CS nodes a PMOS follower VSG below X. The room is therefore bounded from both sides. At 200 nA and 0 C, where X is highest, the charge sources above the states need their saturation voltage. At 30 to 50 uA and 85 C with 1.08 V, where X is lowest, the followers' sinks below G and the sink cascodes below CS need theirs.
 
-The table below gives the smallest room over the saturation voltage that ngspice reports for each of these devices, from hand operating-point runs of the schematic at 200 nA, 1, 30 and 50 uA at tt, slow and fast and at ss, tt and ff with 1.08 V and 85 C and with 1.32 V and 0 C (commit c0b4b5f, the sizes of this revision).
+The table below gives the smallest room over the saturation voltage that ngspice reports for each of these devices, from hand operating-point runs of the schematic at 200 nA, 1, 30 and 50 uA at tt, slow and fast and at ss, tt and ff with 1.08 V and 85 C and with 1.32 V and 0 C (commit fbbd1cb).
 
 | Device                                   | Smallest room | Where                       |
 |------------------------------------------|---------------|-----------------------------|
-| charge sources, VDD less the state       | 59 mV         | 200 nA, slow                |
-| integrator follower sinks, at G          | 67 mV at 30 uA, 42 mV at 50 uA | ss, 1.08 V, 85 C |
+| charge sources, VDD less the state       | 67 mV         | 200 nA, slow                |
+| integrator follower sinks, at G          | 52 mV at 30 uA, 27 mV at 50 uA | ss, 1.08 V, 85 C |
 | level-shift sink cascodes, CS less MS    | 53 mV at 30 uA, 28 mV at 50 uA | ss, 1.08 V, 85 C |
 
 The window is set by the log kind's level shift (4 IU through RS), which moves X and all these nodes together, by the integrator follower's width, which moves room from the charge sources to the sinks, and by the NB line's density, which sets the sinks' saturation voltage. X stays 0.1 V or more above the 0.55 V that the common gate needs, and the dc bench prints X's margin and the states' margins at every input current.

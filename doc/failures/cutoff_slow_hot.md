@@ -8,13 +8,13 @@ At the slow process with its own wcs passives, VDD 1.08 V and 85 C the cutoff of
 
 X is the compressor's base, VDD less the log element's VEB, and every integrator node below the state hangs from it: the integrator elements' follower outputs G at X less a follower VGS, and the level shifts' CS at X less a PMOS follower VSG. At 30 uA the log element's VEB rises with temperature, and its PTAT level shift (6 IU through RS) rises with it, so X fell to 0.566 V. G sat at 0.17 V against a saturation voltage of 0.25 V of its one-unit sink, and CS sat 50 mV over the sink's cascode source MS, against the cascode's 0.13 V. Both sinks left saturation and the integrators' transconductance fell with the input.
 
-The table below gives the room of each device over its saturation voltage (ngspice's vdss, schematic operating points), worst of 200 nA to 50 uA over the nine corners and crossings that the design is held to.
+The table below gives the room of each device over its saturation voltage (ngspice's vdss), from hand operating-point runs of the schematic at 200 nA, 1, 30 and 50 uA at the nine corners and crossings that the design is held to, before the fix (commit 211ce6c) and after it (commit fbbd1cb).
 
 | Device                              | Before, 30 uA at ss 1.08 V 85 C | After, 30 uA | After, worst anywhere |
 |-------------------------------------|---------------------------------|--------------|------------------------|
-| integrator follower sink (G)        | -83 mV                          | +67 mV       | +42 mV at 50 uA, ss 1.08 V 85 C |
+| integrator follower sink (G)        | -83 mV                          | +52 mV       | +27 mV at 50 uA, ss 1.08 V 85 C |
 | level-shift sink cascode (CS - MS)  | -80 mV                          | +53 mV       | +28 mV at 50 uA, ss 1.08 V 85 C |
-| charge source (VDD - state)         | +159 mV at 200 nA, slow         |              | +59 mV at 200 nA, slow |
+| charge source (VDD - state)         | +159 mV at 200 nA, slow         |              | +67 mV at 200 nA, slow |
 
 ## Fix
 
@@ -22,7 +22,7 @@ The room at the top (the charge sources at 200 nA and 0 C) was 160 mV, so the wh
 
 1. The log element's level shift runs at 4 IU through RS in place of 6 IU, which lifts X by 80 to 95 mV. Its follower now runs at 6 IU, and the shift source's noise falls with its current.
 2. The NB line runs at half its former density, so its sinks saturate about 60 mV lower at 85 C. The log element's sink, the integrator element's sink and the expander's gate sink were widened with it.
-3. The integrator element's follower is 5u/16u in place of 4u/16u, which moves about 25 mV from the top to the bottom. At 6u/16u the charge sources kept only 39 mV.
+3. The integrator element's follower is 5.5u/16u in place of 4u/16u, which moves room from the top to the bottom. At 6u/16u the charge sources kept only 39 mV.
 4. The level shifts' PMOS followers are 96 um wide in place of 32 um, which lifts CS by about 16 mV.
 
 Lowering the cascode bias NC was tried and dropped: the sinks then ran in triode, where the drain-induced difference of the two cascodes' sources moved the DC gain by 2 %.
