@@ -55,40 +55,38 @@ Every figure in this datasheet was simulated in ngspice with the IHP SG13G2 mode
 
 ## 4 Electrical characteristics
 
-The figures come from the runs in the table below. Run R1 is that of the SHELT README, section 2 (Results). Runs R3 and R4 made the plots of section 8; between R3 and R1 only the benches' run time, the sequencer's netlist and the model changed, and R3 gives the same figures as R1 for the rows plotted, to the digits shown here, except the gain error at 100 kHz, whose fit window moved.
+The figures come from run R1 in the table below, which is that of the SHELT README, section 2 (Results). The same run made the plots of section 8.
 
 | Run | Command                                                   | Commit  | Use                                  |
 |-----|-----------------------------------------------------------|---------|--------------------------------------|
-| R1  | `signoff run signoff/shelt.toml`, by hand                 | 374fa77 | every row                            |
-| R3  | `signoff run signoff/shelt.toml`, clean-clone CI          | 99b621e | response, transfer and wake-up plots |
-| R4  | `signoff sim signoff/shelt.toml noise --corner C`, each C | 07272cf | noise density plot                   |
+| R1  | `signoff run signoff/shelt.toml`, by hand                 | fbbd1cb | every row and every plot             |
 
 The view column says what was simulated. "Extracted" is the whole circuit with the drawn core extracted with its wiring capacitance and the other blocks as schematics with estimated wire loads. "Schematic" is the bias block alone, "RTL" is the sequencer's Icarus testbench, "routed" the sequencer's netlist from the OpenROAD flow with its extracted wiring capacitance, and "model" the Verilog-A model fitted at each corner. Typical figures are taken at tt, and minimum and maximum over the three corners. Only the DC transfer row also includes the mismatch samples. Where a row is itself a worst over input currents, mismatch samples or loops, R1 recorded only that worst, so the typical column gives the worst at tt and the maximum the worst over the corners. The table below gives the characteristics.
 
 | Parameter                    | Condition                                                 | Min   | Typ            | Max   | Unit         | Limit      | View      | Run    | State   |
 |------------------------------|-----------------------------------------------------------|-------|----------------|-------|--------------|------------|-----------|--------|---------|
-| DC transfer error            | 200 nA to 50 uA, worst of nominal and 16 mismatch samples |       | 8.5            | 11.8  | % of reading | 15 max     | extracted | R1, R2 | met     |
-| Sense node error             | 200 nA to 50 uA, from 0.4 V, nominal worst at tt, slow and fast; mismatch moves it several times further and is not included |       | 2.1            | 5.0   | mV           | 25 max     | extracted | R1, R2 | met     |
-| Cutoff frequency, -3 dB      | 1 to 30 uA                                                | 0.737 | 0.907 to 0.979 | 1.220 | MHz          | 0.7 to 1.3 | extracted | R1     | met     |
-| Cutoff shift                 | 1 to 30 uA, (highest - lowest) / lowest                   |       | 7.9            | 7.9   | %            | 15 max     | extracted | R1     | met     |
-| Peaking of the response      | 200 nA to 30 uA, against the gain at 10 kHz               |       | 1.65           | 1.74  | dB           | 0.5 max    | extracted | R1     | not met |
-| Input-referred noise         | 1 kHz to 1 MHz at 1 uA, .noise estimate in READY          | 2.71  | 3.56           | 4.37  | nA rms       | 3 max      | extracted | R1     | not met |
-| Gain error at 100 kHz        | 10 uA with 50 % modulation, after READY                   |       | 0.18           | 3.6   | %            | 15 max     | extracted | R1     | met     |
+| DC transfer error            | 200 nA to 50 uA, worst of nominal and 16 mismatch samples |       | 9.3            | 12.1  | % of reading | 15 max     | extracted | R1     | met     |
+| Sense node error             | 200 nA to 50 uA, from 0.4 V, nominal worst at tt, slow and fast; mismatch moves it several times further and is not included |       | 2.1            | 5.0   | mV           | 25 max     | extracted | R1     | met     |
+| Cutoff frequency, -3 dB      | 1 to 30 uA                                                | 0.749 | 0.913 to 0.975 | 1.226 | MHz          | 0.7 to 1.3 | extracted | R1     | met     |
+| Cutoff shift                 | 1 to 30 uA, (highest - lowest) / lowest                   |       | 6.8            | 6.8   | %            | 15 max     | extracted | R1     | met     |
+| Peaking of the response      | 200 nA to 30 uA, against the gain at 10 kHz               |       | 1.63           | 1.95  | dB           | 0.5 max    | extracted | R1     | not met |
+| Input-referred noise         | 1 kHz to 1 MHz at 1 uA, .noise estimate in READY          | 2.65  | 3.34           | 4.03  | nA rms       | 3 max      | extracted | R1     | not met |
+| Gain error at 100 kHz        | 10 uA with 50 % modulation, after READY                   |       | 0.66           | 3.4   | %            | 15 max     | extracted | R1     | met     |
 | Power-down to READY          | 10 uA                                                     |       | 4.85           | 4.85  | us           | 5 max      | extracted | R1     | met     |
-| Output error at READY        | 10 uA, against the final output                           |       | 0.09           | 0.46  | %            | 2 max      | extracted | R1     | met     |
-| Output error at READY        | 200 nA, against the final output, at tt, slow and fast only |       | 0.25           | 2.01  | %            | 2 max      | extracted | R1     | not met |
-| Output error at READY        | 50 uA, against the final output                           |       | 0.06           | 0.34  | %            | 2 max      | extracted | R1     | met     |
-| Output after a starved start | 15 us after start, worst of 200 nA, 1 uA and 50 uA        |       | 2.6            | 4.0   | %            | 15 max     | extracted | R1     | met     |
-| Supply current               | 10 uA, tt only                                            |       | 224            |       | uA           | 450 max    | extracted, routed | R1 | met |
-| Power-down current           | fast corner only, clock running, input current excluded   |       |                | 2.57  | uA           | 5 max      | extracted, routed | R1 | met |
-| Phase margin                 | lowest of every loop, 200 nA and 50 uA                    | 57.6  | 58.7           |       | deg          | 45 min     | extracted | R1     | met     |
+| Output error at READY        | 10 uA, against the final output                           |       | 0.24           | 0.53  | %            | 2 max      | extracted | R1     | met     |
+| Output error at READY        | 200 nA, against the final output, at tt, slow and fast only |       | 0.86           | 3.78  | %            | 2 max      | extracted | R1     | not met |
+| Output error at READY        | 50 uA, against the final output                           |       | 0.26           | 0.66  | %            | 2 max      | extracted | R1     | met     |
+| Output after a starved start | 15 us after start, worst of 200 nA, 1 uA and 50 uA        |       | 2.3            | 4.8   | %            | 15 max     | extracted | R1     | met     |
+| Supply current               | 10 uA, tt only                                            |       | 246            |       | uA           | 450 max    | extracted, routed | R1 | met |
+| Power-down current           | fast corner only, clock running, input current excluded   |       |                | 3.54  | uA           | 5 max      | extracted, routed | R1 | met |
+| Phase margin                 | lowest of every loop, 200 nA and 50 uA                    | 56.7  | 58.9           |       | deg          | 45 min     | extracted | R1     | met     |
 | Bias start-up                | enable to reference current within 2 % of final           |       | 1.15           | 1.27  | us           | 1.5 max    | schematic | R1     | met     |
 | Sequencer testbench          | failed checks and unknown outputs after reset, Icarus     |       | 0, 0           |       |              | 0, 0       | RTL       | R1     | met     |
 | Sequencer setup slack        | flow's slow and fast corners, 5 % derate, 10 MHz          | 78.78 | 79.52          |       | ns           | 0 min      | routed    | R1     | met     |
 | Sequencer hold slack         | flow's slow and fast corners, 5 % derate                  | 0.080 | 0.175          |       | ns           | 0 min      | routed    | R1     | met     |
 | Sequencer routing violations | the flow's own checks                                     |       | 0              |       |              | 0 max      | routed    | R1     | met     |
-| Model cutoff error           | model against the transistors, 1 uA                       | 0.4   | 3.1            | 5.0   | %            | 10 max     | model     | R1     | met     |
-| Model THD                    | 100 kHz, 10 uA with 50 % modulation, the model's own figure, below the transistors' distortion, so not the chip's THD | -72.8 | -70.6          | -68.1 | dBc          | -40 max, goal | model  | R1     | met     |
+| Model cutoff error           | model against the transistors, 1 uA                       | 0.7   | 3.0            | 6.5   | %            | 10 max     | model     | R1     | met     |
+| Model THD                    | 100 kHz, 10 uA with 50 % modulation, the model's own figure, below the transistors' distortion, so not the chip's THD | -75.5 | -68.2          | -62.9 | dBc          | -40 max, goal | model  | R1     | met     |
 
 The sequencer's setup and hold rows give the flow's slow corner as min or typ and its fast corner beside it, from one run of the flow. The peaking, the output errors at READY at 200 nA and 50 uA and the starved start are the project's own rows. The others are rows of the specification.
 
@@ -98,10 +96,10 @@ The rows in the table below are not met. Each stands in the project's pending li
 
 | Row                                | Figure                    | Limit  | Reason                                                                                                                    |
 |------------------------------------|---------------------------|--------|---------------------------------------------------------------------------------------------------------------------------|
-| Input-referred noise               | 3.56 / 4.37 / 2.71 nA     | 3 nA   | after five recorded attempts the rest is spread over the elements, so filtering more bias lines cannot reach 3 nA at slow |
-| Input-referred noise, stretch goal | 3.56 / 4.37 / 2.71 nA     | 1.5 nA | as above, printed only                                                                                                    |
-| Peaking of the response            | 1.65 / 1.47 / 1.74 dB     | 0.5 dB | mostly the level shifts' 4 MHz bandwidth, about 0.4 dB from the conveyor's common gate                                    |
-| Output error at READY, 200 nA      | 0.25 / 2.01 / 1.21 %      | 2 %    | READY falls on a ring that the level shifts' late release from their parking starts in the precharge. At the slow process, 1.32 V and 0 C the output is still far from its final value when READY rises and settles about 3 us later, so the row fails there by far more than at slow |
+| Input-referred noise               | 3.34 / 4.03 / 2.65 nA     | 3 nA   | after five recorded attempts the rest is spread over the elements, so filtering more bias lines cannot reach 3 nA at slow |
+| Input-referred noise, stretch goal | 3.34 / 4.03 / 2.65 nA     | 1.5 nA | as above, printed only                                                                                                    |
+| Peaking of the response            | 1.63 / 1.47 / 1.95 dB     | 0.5 dB | mostly the level shifts' 4 MHz bandwidth, about 0.4 dB from the conveyor's common gate                                    |
+| Output error at READY, 200 nA      | 0.86 / 3.78 / 1.30 %      | 2 %    | READY falls on a ring that the level shifts' late release from their parking starts in the precharge. At the slow process, 1.32 V and 0 C the output is still far from its final value when READY rises and settles about 3 us later, so the row fails there by far more than at slow |
 
 The worst peaking is at 200 nA. The sequencer's share of the power-down current, a budget of the design of 0.5 uA, is 0.001 to 0.48 uA at the six crossed corners of runs/crossed.txt (`make crossed`, routed netlist), and the power-down current of the whole IP meets its limit.
 
@@ -138,19 +136,19 @@ READY is asserted on the 49th rising clock edge after PD falls, 4.8 to 4.9 us af
 
 ## 8 Typical characteristics
 
-Figure 1 gives the closed-loop response at 1 uA input at each corner, from the ac bench of run R3 on the extracted core. The gain is taken against its value at 10 kHz, and the legend gives the -3 dB frequency of each curve. The peaking of section 5 shows as the rise below the cutoff.
+Figure 1 gives the closed-loop response at 1 uA input at each corner, from the ac bench of run R1 on the extracted core. The gain is taken against its value at 10 kHz, and the legend gives the -3 dB frequency of each curve. The peaking of section 5 shows as the rise below the cutoff.
 
 ![Closed-loop response at 1 uA input](shelt_ac.png)
 
-Figure 2 gives the DC transfer error against the input current at each corner, from the dc bench of run R3 on the extracted core. The solid curves are the worst of the nominal run and the 16 mismatch samples at each current, and the dashed curves the nominal run alone.
+Figure 2 gives the DC transfer error against the input current at each corner, from the dc bench of run R1 on the extracted core. The solid curves are the worst of the nominal run and the 16 mismatch samples at each current, and the dashed curves the nominal run alone.
 
 ![DC transfer error against input current](shelt_dc.png)
 
-Figure 3 gives the input-referred noise density at 1 uA input at each corner, from the noise bench of run R4 on the extracted core. The legend gives each corner's noise integrated from 1 kHz to 1 MHz. The density rises above 300 kHz because the filter's gain falls there, and it also rises toward 1 kHz.
+Figure 3 gives the input-referred noise density at 1 uA input at each corner, from the noise bench of run R1 on the extracted core. The legend gives each corner's noise integrated from 1 kHz to 1 MHz. The density rises above 300 kHz because the filter's gain falls there, and it also rises toward 1 kHz.
 
 ![Input-referred noise density at 1 uA input](shelt_noise.png)
 
-Figure 4 gives the wake-up at 10 uA input, from the whole bench of run R3 on the extracted core with the sequencer in d_cosim. VDD ramps up in the first microsecond with PD high, PD falls at 3 us and a 100 kHz tone of 5 uA is added to the input at 14 us. The trace is V(OUT) divided by the load resistance, so before READY, while the load is open or the filter is settling, it is not an output current. The dashed lines mark PD falling and READY.
+Figure 4 gives the wake-up at 10 uA input, from the whole bench of run R1 on the extracted core with the sequencer in d_cosim. VDD ramps up in the first microsecond with PD high, PD falls at 3 us and a 100 kHz tone of 5 uA is added to the input at 14 us. The trace is V(OUT) divided by the load resistance, so before READY, while the load is open or the filter is settling, it is not an output current. The dashed lines mark PD falling and READY.
 
 ![Wake-up at 10 uA input](shelt_wakeup.png)
 
@@ -164,10 +162,10 @@ The model bench of signoff/shelt.toml fits the parameters at each corner from bl
 
 | Figure                               | tt     | slow   | fast   | Limit          |
 |--------------------------------------|--------|--------|--------|----------------|
-| Model cutoff, MHz                    | 0.948  | 0.789  | 1.148  | 0.7 to 1.3     |
-| Cutoff against the transistors, %    | 3.1    | 0.4    | 5.0    | 10 max         |
-| DC gain error, %                     | 1.8    | 0.3    | 4.1    | 15 max         |
-| THD at 100 kHz, dBc                  | -70.6  | -68.1  | -72.8  | -40 max, goal  |
+| Model cutoff, MHz                    | 0.946  | 0.788  | 1.146  | 0.7 to 1.3     |
+| Cutoff against the transistors, %    | 3.0    | 0.7    | 6.5    | 10 max         |
+| DC gain error, %                     | 1.2    | 0.7    | 4.9    | 15 max         |
+| THD at 100 kHz, dBc                  | -68.2  | -62.9  | -75.5  | -40 max, goal  |
 
 The model's input noise (3.16, 3.56 and 2.51 nA at tt, slow and fast, at commit 1ad336d) is fitted below the cutoff and lies under the transistors' figure of section 4, because it leaves out the noise above the cutoff. The distortion figures above and the record of distortion against frequency and depth that `make thd` writes in runs/model_thd.txt are the model's own. The transistors distort markedly more at the same 100 kHz, 10 uA and 50 % condition, though still well inside the -40 dBc goal, so these figures are not the chip's THD and the records are not a figure of the chip.
 
