@@ -28,3 +28,7 @@ The room at the top (the charge sources at 200 nA and 0 C) was 160 mV, so the wh
 Lowering the cascode bias NC was tried and dropped: the sinks then ran in triode, where the drain-induced difference of the two cascodes' sources moved the DC gain by 2 %.
 
 Two side effects had to be repaired. Raising the level shift's drain CS changed the balance of the input element (drain on VSS) against the level shift (drain on CS), which moved the nominal DC error at 200 nA at tt from 2.4 to 5.2 %; the charge units are now 3 % wide in place of 1.6 %, which brings it to 2.2 %. The integrator follower's sink is 16 um long against the NB diode's 8 um, so at the new density it carries 1.4 to 1.8 units where it carried 1.3; the precharge replica's diode had one 4 um finger against the core's 2 um fingers, and its level moved 9 mV from the state, which left the output 2.5 % low at READY at slow. Its diode now has 2 um fingers, and its source is sized to the input element's current at rest.
+
+## Result
+
+On the extracted core (`signoff run signoff/shelt.toml` at commit fbbd1cb) the cutoff at the slow process, 1.08 V and 85 C runs from 0.784 MHz at 1 uA to 0.738 MHz at 30 uA, a shift of 6.1 %, and the locked cutoff rows give 0.749 to 1.226 MHz with at most 6.8 % of shift. The nominal DC error is 2.2 / 3.8 / 4.8 % at tt, slow and fast (2.5 / 3.3 / 4.2 % before), and the worst of the 16 mismatch samples 12.1 % at slow. The noise at 1 uA fell from 3.56 / 4.37 / 2.71 to 3.34 / 4.03 / 2.65 nA, because the level-shift sources carry less current. The peaking rose from 1.65 / 1.47 / 1.74 to 1.63 / 1.47 / 1.95 dB, the power-down current at fast from 2.57 to 3.54 uA and the supply current at tt from 224 to 246 uA.
