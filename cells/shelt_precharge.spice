@@ -25,9 +25,9 @@ XMPB  PBP PBP VDD VDD sg13_lv_pmos w=48u ng=6 l=4u ad=16p as=16p pd=98u ps=98u
 * ---------------------------------------------------------------------------
 * Replica at 8 IU
 * ---------------------------------------------------------------------------
-* sized so that each output device carries what the input element of an
-* integrator carries at rest, within 1.5 %: the replica's level then
-* matches the state within 0.1 mV at slow and 1.7 mV at tt and fast
+* sized so that the replica's level matches the state at rest within
+* 0.1 mV at slow and 1.7 mV at tt and fast; each output device then
+* carries 1.5 to 5.6 % more than an integrator's input element
 XMS   REP PBP VDD VDD sg13_lv_pmos w=191u ng=24 l=8u ad=65p as=65p pd=390u ps=390u
 * one integrator-kind element with eight output devices on one follower:
 * each output device and the follower run at the density of the integrator

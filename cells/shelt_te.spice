@@ -71,7 +71,7 @@ XMF   VDD B   G   G   sg13_lv_nmos w=5.5u l=16u ad=1.2p as=1.2p pd=7.3u ps=7.3u
 
 * follower sink, one unit of the NB line; its current sets the follower's
 * VGS, so it is 128 um2. Its length is twice the NB diode's, and it runs
-* at about 1.4 to 1.8 units; the precharge replica copies the same pair.
+* at about 1.8 units at slow; the precharge replica copies the same pair.
 XMB   G   NB  VSS VSS sg13_lv_nmos w=8u  l=16u ad=1.7p as=1.7p pd=9.8u ps=9.8u
 
 * compensation from B to the output gate

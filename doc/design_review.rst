@@ -486,3 +486,65 @@ no corner.
      - Caught by the sequencer bench's phase checks.
      - faults check of signoff/shelt.toml
      - run
+
+6 Budgets of a second core
+==========================
+
+The budgets for a second core, with larger integrator currents and
+capacitors, were reviewed once before any of it was built. The cases below
+are those findings. Each names the bench that will judge it; "open" means
+the second core is not built, and the figure given is that of the present
+core from run R1 of the datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 32 18 7
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covering bench or run
+     - Status
+   * - SC1
+     - Peaking budgeted at 15 degrees of excess phase, against 0.59 dB at
+       200 nA on the schematic of the first core before extraction.
+     - blocks
+     - Budget in dB per contributor at 200 nA and fast: shifts at 30 times
+       the cutoff, X node 30 fF or less, conveyor rise 0.1 dB; C1 and C2
+       re-centred from a simulation.
+     - ac bench (peak_db) and loop bench at three corners; 1.63 / 1.47 /
+       1.95 dB now
+     - open
+   * - SC2
+     - The noise budget does not close with its own levers (slow near 3.03
+       to 3.08 nA, or 490 uA of supply).
+     - blocks
+     - Noise and supply in one table with the follower current as a lever;
+       further levers to be found and the best point shown by simulation.
+     - noise bench at three corners, power bench at tt; 3.34 / 4.03 /
+       2.65 nA and 246 uA now
+     - open
+   * - SC3
+     - The wake-up timeline leaves 0.15 us, and the second core's heavier
+       lines and replica would not settle in their phases.
+     - threatens
+     - Line feeds and replica scale with their loads; each line's settling
+       at slow printed against its phase.
+     - whole and wakeup benches; lines settle by 2.91 us at slow now
+     - open
+   * - SC4
+     - CI at 160 to 175 CPU minutes with longer wake-up runs.
+     - threatens
+     - Slow tails removed at their cause; the whole-IP row runs from PD
+       release to READY plus 2 us; CPU time per bench recorded.
+     - CI wall and CPU time in the closing note
+     - open
+   * - SC5
+     - The whole IP does not fit in 0.179 mm2 with C1 and C2 scaled.
+     - threatens
+     - Floorplan with an area per block before drawing; C1 and C2 over
+       devices where the MIM rules allow.
+     - area of the assembled IP from its analog configuration; core
+       182,951 um2 now
+     - open

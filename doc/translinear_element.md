@@ -19,19 +19,19 @@ The integrator kind runs within a decade of IU, where its output device stays in
 
 ## 2 Measured VEB
 
-The table below gives VEB from the te bench on the schematic (`signoff sim signoff/shelt.toml te --corner CORNER`), with the deviation of ln(IC) from a least-squares line over 200 nA to 50 uA and the slope of that line.
+The table below gives VEB from the te bench on the schematic (`signoff sim signoff/shelt.toml te --corner CORNER` at commit fe6c4b8), with the deviation of ln(IC) from a least-squares line over 200 nA to 50 uA and the slope of that line.
 
 | Corner | 200 nA | 1 uA | 10 uA | 50 uA | Deviation | Slope | Integrator kind at IU |
 |--------|--------|------|-------|-------|-----------|-------|-----------------------|
-| tt     | 0.277 V | 0.329 V | 0.401 V | 0.465 V | 27 % | 32.9 mV | +0.032 V |
-| slow   | 0.311 V | 0.358 V | 0.425 V | 0.487 V | 35 % | 30.7 mV | +0.055 V |
-| fast   | 0.220 V | 0.290 V | 0.374 V | 0.442 V | 14 % | 38.7 mV | -0.009 V |
+| tt     | 0.178 V | 0.233 V | 0.322 V | 0.410 V | 49 % | 40.9 mV | -0.093 V |
+| slow   | 0.207 V | 0.256 V | 0.338 V | 0.424 V | 56 % | 38.3 mV | -0.067 V |
+| fast   | 0.128 V | 0.198 V | 0.301 V | 0.398 V | 36 % | 47.4 mV | -0.149 V |
 
-E and C currents agree within 0.25 % for the log kind and within 0.001 % for the integrator kind at every corner, against the 1 % that the element needs. The deviation from a pure exponential stays large at the top of the range. It does not set the DC gain or the cutoff, because the compressor, the feedback element and the expander elements are identical and run at the same current at rest, so their law cancels, and the integrator elements stay near IU. It matters for large-signal distortion, which the model carries.
+E and C currents agree within 0.26 % for the log kind and within 0.001 % for the integrator kind at every corner, against the 1 % that the element needs. The deviation from a pure exponential stays large at the top of the range. It does not set the DC gain or the cutoff, because the compressor, the feedback element and the expander elements are identical and run at the same current at rest, so their law cancels, and the integrator elements stay near IU. It matters for large-signal distortion, which the model carries.
 
 ## 3 Level plan
 
-The levels are held with VDD emitters and two kinds of element, not with an emitter rail. X is VDD less the log kind's VEB, and every integrator node follows it at rest: the states sit at X plus the integrator kind's VEB at IU (within about 40 mV of X), the integrator followers' outputs G a follower VGS (about 0.4 V) below X, and the level shifts' CS nodes a PMOS follower VSG below X. The room is therefore bounded from both sides. At 200 nA and 0 C, where X is highest, the charge sources above the states need their saturation voltage. At 30 to 50 uA and 85 C with 1.08 V, where X is lowest, the followers' sinks below G and the sink cascodes below CS need theirs.
+The levels are held with VDD emitters and two kinds of element, not with an emitter rail. X is VDD less the log kind's VEB, and every integrator node follows it at rest: the states sit at X plus the integrator kind's VEB at IU (within about 90 mV of X), the integrator followers' outputs G a follower VGS (about 0.4 V) below X, and the level shifts' CS nodes a PMOS follower VSG below X. The room is therefore bounded from both sides. At 200 nA and 0 C, where X is highest, the charge sources above the states need their saturation voltage. At 30 to 50 uA and 85 C with 1.08 V, where X is lowest, the followers' sinks below G and the sink cascodes below CS need theirs.
 
 The table below gives the smallest room over the saturation voltage that ngspice reports for each of these devices, from hand operating-point runs of the schematic at 200 nA, 1, 30 and 50 uA at tt, slow and fast and at ss, tt and ff with 1.08 V and 85 C and with 1.32 V and 0 C (commit fbbd1cb).
 

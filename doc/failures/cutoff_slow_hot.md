@@ -27,7 +27,7 @@ The room at the top (the charge sources at 200 nA and 0 C) was 160 mV, so the wh
 
 Lowering the cascode bias NC was tried and dropped: the sinks then ran in triode, where the drain-induced difference of the two cascodes' sources moved the DC gain by 2 %.
 
-Two side effects had to be repaired. Raising the level shift's drain CS changed the balance of the input element (drain on VSS) against the level shift (drain on CS), which moved the nominal DC error at 200 nA at tt from 2.4 to 5.2 %; the charge units are now 3 % wide in place of 1.6 %, which brings it to 2.2 %. The integrator follower's sink is 16 um long against the NB diode's 8 um, so at the new density it carries 1.4 to 1.8 units where it carried 1.3; the precharge replica's diode had one 4 um finger against the core's 2 um fingers, and its level moved 9 mV from the state, which left the output 2.5 % low at READY at slow. Its diode now has 2 um fingers, and its source is sized to the input element's current at rest.
+Two side effects had to be repaired. Raising the level shift's drain CS changed the balance of the input element (drain on VSS) against the level shift (drain on CS), which moved the nominal DC error at 200 nA at tt on the schematic from 2.4 to 5.2 %; the charge units are now 3 % wide in place of 1.6 %, which brings it to 2.2 %. The integrator follower's sink is 16 um long against the NB diode's 8 um, so at the new density it carries about 1.8 units at slow where it carried 1.3; the precharge replica's diode had one 4 um finger against the core's 2 um fingers, and its level moved 9 mV from the state, which left the output 2.5 % low at READY at slow on the schematic. Its diode now has 2 um fingers, and its source is sized to the input element's current at rest.
 
 ## Result
 
