@@ -65,7 +65,7 @@ The flow rows are the stock OpenROAD flow's own slow and fast corners with a 5 %
 
 The output errors at READY are those of the three corners alone. At the slow process, 1.32 V and 0 C, inside the operating conditions, the output at 200 nA is still far from its final value when READY rises and settles about 3 us later, so that row fails there by far more than at slow. The THD row is the model's own figure and lies below the transistors' distortion at the same condition, so it is not the chip's THD.
 
-The three planted faults of this configuration (a bias resistor drawn short, which moves the model's cutoff out of its window; the start-up kick drawn ten times too long, which the startup row catches at slow; and a precharge phase one cycle short in the RTL, which the sequencer bench catches) were each caught in that run, and the drawn core's layout fault is caught by signoff/shelt_core.toml. The whole bench also prints each bias line's settling time after PD falls; the bias phase ends about 2.4 us after the fall, and the line filters stay shorted through the precharge. In that run NB, PB, NS, NC and the replica's PBP settled within 2 % in 2.00 / 1.89 / 2.49 / 2.47 / 1.00 us at tt, 2.39 / 2.45 / 2.91 / 2.62 / 1.18 us at slow and 1.93 / 1.66 / 2.48 / 2.48 / 0.89 us at fast. The blocks' shortest benches at six crossings of supply, temperature and process are recorded by `make crossed` in runs/crossed.txt, and the whole-circuit dc (with its 16 samples), ac, whole and loop benches at six crossings of supply and temperature by `make crossings` in runs/crossings.txt. That record was stopped after 13 of its 24 runs, every row of which is met except the pending peaking row; the crossing tt, 1.32 V, 0 C, the crossing ss, 1.08 V, 85 C (whose cutoff rows the sign-off runs) and the whole bench at three crossings are still to run. The design review record is doc/design_review.rst, the datasheet doc/datasheet.md, and each design failure has a note in doc/failures/.
+The three planted faults of this configuration (a bias resistor drawn short, which moves the model's cutoff out of its window; the start-up kick drawn ten times too long, which the startup row catches at slow; and a precharge phase one cycle short in the RTL, which the sequencer bench catches) were each caught in that run, and the drawn core's layout fault is caught by signoff/shelt_core.toml. The whole bench also prints each bias line's settling time after PD falls; the bias phase ends about 2.4 us after the fall, and the line filters stay shorted through the precharge. In that run NB, PB, NS, NC and the replica's PBP settled within 2 % in 2.00 / 1.89 / 2.49 / 2.47 / 1.00 us at tt, 2.39 / 2.45 / 2.91 / 2.62 / 1.18 us at slow and 1.93 / 1.66 / 2.48 / 2.48 / 0.89 us at fast. The blocks' shortest benches at six crossings of supply, temperature and process are recorded by `make crossed` in runs/crossed.txt, and the whole-circuit dc (with its 16 samples), ac, whole and loop benches at six crossings of supply and temperature by `make crossings` in runs/crossings.txt. In that record (commit 44388e0) every row of the 24 runs is met except the pending peaking row. The design review record is doc/design_review.rst, the datasheet doc/datasheet.md, and each design failure has a note in doc/failures/.
 
 ### 2.1 Drawn core
 

@@ -69,6 +69,8 @@ The view column says what was simulated. "Extracted" is the whole circuit with t
 | Sense node error             | 200 nA to 50 uA, from 0.4 V, nominal worst at tt, slow and fast; mismatch moves it several times further and is not included |       | 2.1            | 5.0   | mV           | 25 max     | extracted | R1     | met     |
 | Cutoff frequency, -3 dB      | 1 to 30 uA                                                | 0.749 | 0.913 to 0.975 | 1.226 | MHz          | 0.7 to 1.3 | extracted | R1     | met     |
 | Cutoff shift                 | 1 to 30 uA, (highest - lowest) / lowest                   |       | 6.8            | 6.8   | %            | 15 max     | extracted | R1     | met     |
+| Cutoff at slow, 1.08 V, 85 C | 1 to 30 uA, the crossing where X is lowest                | 0.738 |                | 0.783 | MHz          | 0.7 to 1.3 | extracted | R1     | met     |
+| Cutoff shift at slow, 1.08 V, 85 C | 1 to 30 uA                                       |       |                | 6.1   | %            | 15 max     | extracted | R1     | met     |
 | Peaking of the response      | 200 nA to 30 uA, against the gain at 10 kHz               |       | 1.63           | 1.95  | dB           | 0.5 max    | extracted | R1     | not met |
 | Input-referred noise         | 1 kHz to 1 MHz at 1 uA, .noise estimate in READY          | 2.65  | 3.34           | 4.03  | nA rms       | 3 max      | extracted | R1     | not met |
 | Gain error at 100 kHz        | 10 uA with 50 % modulation, after READY                   |       | 0.66           | 3.4   | %            | 15 max     | extracted | R1     | met     |
@@ -88,7 +90,7 @@ The view column says what was simulated. "Extracted" is the whole circuit with t
 | Model cutoff error           | model against the transistors, 1 uA                       | 0.7   | 3.0            | 6.5   | %            | 10 max     | model     | R1     | met     |
 | Model THD                    | 100 kHz, 10 uA with 50 % modulation, the model's own figure, below the transistors' distortion, so not the chip's THD | -75.5 | -68.2          | -62.9 | dBc          | -40 max, goal | model  | R1     | met     |
 
-The sequencer's setup and hold rows give the flow's slow corner as min or typ and its fast corner beside it, from one run of the flow. The peaking, the output errors at READY at 200 nA and 50 uA and the starved start are the project's own rows. The others are rows of the specification.
+The sequencer's setup and hold rows give the flow's slow corner as min or typ and its fast corner beside it, from one run of the flow. The peaking, the output errors at READY at 200 nA and 50 uA, the starved start and the two rows at slow, 1.08 V and 85 C are the project's own rows. The others are rows of the specification.
 
 ## 5 Rows not met
 

@@ -31,4 +31,4 @@ Two side effects had to be repaired. Raising the level shift's drain CS changed 
 
 ## Result
 
-On the extracted core (`signoff run signoff/shelt.toml` at commit fbbd1cb) the cutoff at the slow process, 1.08 V and 85 C runs from 0.784 MHz at 1 uA to 0.738 MHz at 30 uA, a shift of 6.1 %, and the locked cutoff rows give 0.749 to 1.226 MHz with at most 6.8 % of shift. The nominal DC error is 2.2 / 3.8 / 4.8 % at tt, slow and fast (2.5 / 3.3 / 4.2 % before), and the worst of the 16 mismatch samples 12.1 % at slow. The noise at 1 uA fell from 3.56 / 4.37 / 2.71 to 3.34 / 4.03 / 2.65 nA, because the level-shift sources carry less current. The peaking rose from 1.65 / 1.47 / 1.74 to 1.63 / 1.47 / 1.95 dB, the power-down current at fast from 2.57 to 3.54 uA and the supply current at tt from 224 to 246 uA.
+On the extracted core (`signoff run signoff/shelt.toml` at commit fbbd1cb) the cutoff at the slow process, 1.08 V and 85 C runs from 0.783 MHz at 1 uA to 0.738 MHz at 30 uA, a shift of 6.1 %, and the locked cutoff rows give 0.749 to 1.226 MHz with at most 6.8 % of shift. The nominal DC error is 2.2 / 3.8 / 4.8 % at tt, slow and fast (2.5 / 3.3 / 4.2 % before), and the worst of the 16 mismatch samples 12.1 % at slow. The noise at 1 uA fell from 3.56 / 4.37 / 2.71 to 3.34 / 4.03 / 2.65 nA, because the level-shift sources carry less current. The peaking rose from 1.65 / 1.47 / 1.74 to 1.63 / 1.47 / 1.95 dB, the power-down current at fast from 2.57 to 3.54 uA and the supply current at tt from 224 to 246 uA.
