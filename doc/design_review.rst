@@ -513,7 +513,7 @@ core from run R1 of the datasheet.
      - Budget in dB per contributor at 200 nA and fast: shifts at 30 times
        the cutoff, X node 30 fF or less, conveyor rise 0.1 dB; C1 and C2
        re-centred from a simulation.
-     - ac bench (peak_db) and loop bench at three corners; 1.63 / 1.47 /
+     - ac bench (peak_db) and loop bench at three corners; 1.62 / 1.47 /
        1.95 dB now
      - open
    * - SC2

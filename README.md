@@ -26,23 +26,23 @@ PD, CLK -> [sequencer] -> bias_en, pre, ready
 
 ## 2 Results
 
-The table below gives each row of the specification as judged by `signoff run signoff/shelt.toml` at commit fbbd1cb (ngspice 45, IHP SG13G2 models, run by hand seven runs at a time before the clean-clone CI run, figures from its report.json and values.csv). Every figure of the dc, ac, noise, loop, latch, whole, wakeup and power benches comes from the whole circuit with the drawn core extracted (wiring capacitance, signoff/shelt_core.toml) and the other blocks as schematics; the power bench simulates the sequencer as the routed netlist of kit cells with its extracted wiring capacitance. The start-up figure comes from the bias block's schematic and the model rows from the Verilog-A model fitted at each corner (doc/model.md). The dc row is the worst of the nominal run and 16 fixed-seed mismatch samples at each corner, and every other figure is the worst over its sweep. signoff's own table marks every row "on the schematic", although its run folders hold the extracted core. Rows marked open are listed in signoff/pending with their reason.
+The table below gives each row of the specification as judged by `signoff run signoff/shelt.toml` at commit 6e33867 (ngspice 45, IHP SG13G2 models, run by .ci/run in a clean clone six runs at a time, figures from its report.json and values.csv). Every figure of the dc, ac, noise, loop, latch, whole, wakeup and power benches comes from the whole circuit with the drawn core extracted (wiring capacitance, signoff/shelt_core.toml) and the other blocks as schematics; the power bench simulates the sequencer as the routed netlist of kit cells with its extracted wiring capacitance. The start-up figure comes from the bias block's schematic and the model rows from the Verilog-A model fitted at each corner (doc/model.md). The dc row is the worst of the nominal run and 16 fixed-seed mismatch samples at each corner, and every other figure is the worst over its sweep. signoff's own table marks every row "on the schematic", although its run folders hold the extracted core. Rows marked open are listed in signoff/pending with their reason.
 
 | Row | Limit | tt | slow | fast | State |
 |-----|-------|----|------|------|-------|
-| DC transfer error, worst of 16 samples and nominal | 15 % | 9.3 % | 12.1 % | 10.4 % | met |
+| DC transfer error, worst of 16 samples and nominal | 15 % | 9.7 % | 8.9 % | 10.3 % | met |
 | Sense node error | 25 mV | 2.1 mV | 5.0 mV | 3.7 mV | met |
 | Lowest cutoff, 1 to 30 uA | 0.7 MHz | 0.913 MHz | 0.749 MHz | 1.152 MHz | met |
 | Highest cutoff, 1 to 30 uA | 1.3 MHz | 0.975 MHz | 0.793 MHz | 1.226 MHz | met |
 | Cutoff shift, 1 to 30 uA | 15 % | 6.8 % | 6.0 % | 6.4 % | met |
 | Input-referred noise, 1 kHz to 1 MHz at 1 uA | 3 nA | 3.34 nA | 4.03 nA | 2.65 nA | open |
-| Gain error at 100 kHz, whole circuit | 15 % | 0.66 % | 2.7 % | 3.4 % | met |
+| Gain error at 100 kHz, whole circuit | 15 % | 0.67 % | 2.7 % | 3.4 % | met |
 | Power-down to READY | 5 us | 4.85 us | 4.85 us | 4.85 us | met |
-| Output error at READY, 10 uA | 2 % | 0.24 % | 0.53 % | 0.28 % | met |
+| Output error at READY, 10 uA | 2 % | 0.25 % | 0.54 % | 0.27 % | met |
 | Supply current at 10 uA | 450 uA | 246 uA | | | met |
 | Power-down current, clock running | 5 uA | | | 3.54 uA | met |
-| Lowest phase margin of every loop | 45 deg | 58.9 deg | 57.8 deg | 56.7 deg | met |
-| Bias start-up to 2 % | 1.5 us | 1.15 us | 1.27 us | 1.04 us | met |
+| Lowest phase margin of every loop | 45 deg | 58.8 deg | 57.8 deg | 56.7 deg | met |
+| Bias start-up to 2 % | 1.5 us | 1.14 us | 1.27 us | 1.04 us | met |
 | Model cutoff against transistors, 1 uA | 10 % | 3.0 % | 0.7 % | 6.5 % | met |
 | THD at 100 kHz on the model, stretch | -40 dBc | -68.2 dBc | -62.9 dBc | -75.5 dBc | met |
 | Sequencer bench failures, unknown outputs | 0, 0 | 0, 0 | | | met |
@@ -54,9 +54,9 @@ The flow rows are the stock OpenROAD flow's own slow and fast corners with a 5 %
 
 | Row | Limit | tt | slow | fast | State |
 |-----|-------|----|------|------|-------|
-| Peaking of the closed-loop response, 200 nA to 30 uA | 0.5 dB | 1.63 dB | 1.47 dB | 1.95 dB | open |
-| Output error at READY, 200 nA | 2 % | 0.86 % | 3.78 % | 1.30 % | open |
-| Output error at READY, 50 uA | 2 % | 0.26 % | 0.66 % | 0.20 % | met |
+| Peaking of the closed-loop response, 200 nA to 30 uA | 0.5 dB | 1.62 dB | 1.47 dB | 1.95 dB | open |
+| Output error at READY, 200 nA | 2 % | 0.88 % | 3.81 % | 1.30 % | open |
+| Output error at READY, 50 uA | 2 % | 0.27 % | 0.67 % | 0.20 % | met |
 | Output 15 us after a start with the compressor starved | 15 % | 2.3 % | 3.7 % | 4.8 % | met |
 | Model cutoff, 1 uA, own window | 0.7 to 1.3 MHz | 0.946 MHz | 0.788 MHz | 1.146 MHz | met |
 | Model DC gain error, 1 uA | 15 % | 1.2 % | 0.7 % | 4.9 % | met |
@@ -69,7 +69,7 @@ The three planted faults of this configuration (a bias resistor drawn short, whi
 
 ### 2.1 Drawn core
 
-The translinear core (compressor, both integrators, expander with the feedback element and the load, bias lines, C1 and C2) is drawn by layout/shelt_core.tcl from the kit's device generators and checked by `signoff run signoff/shelt_core.toml`: zero DRC errors in the kit's KLayout deck, an LVS match of the core and of its element and load cells, extraction with wiring capacitance, the core's gain at 1 uA on the extracted netlist, and a planted layout fault (the compressor element's collector and base straps swapped), which LVS catches. The core measures 683.2 x 267.8 um (182,951 um2, loosely packed) with 6.2 pF of extracted wiring capacitance in its netlist; the picture is doc/shelt_core_layout.png. signoff/shelt.toml lists the core with its layout, so every whole-circuit bench simulates the extracted core. Its operating points are taken by Newton's method, gmin and source stepping, and where all fail by a settled 100 us transient from zero with the supply on (doc/failures/dc_operating_point.md).
+The translinear core (compressor, both integrators, expander with the feedback element and the load, bias lines, C1 and C2) is drawn by layout/shelt_core.tcl from the kit's device generators and checked by `signoff run signoff/shelt_core.toml`: zero DRC errors in the kit's KLayout deck, an LVS match of the core and of its element and load cells, extraction with wiring capacitance, the core's gain at 1 uA on the extracted netlist, and a planted layout fault (the compressor element's collector and base straps swapped), which LVS catches. The core measures 683.2 x 267.8 um (182,951 um2, loosely packed) with 6.3 pF of extracted wiring capacitance in its netlist (6,264 fF at commit 6e33867); the picture is doc/shelt_core_layout.png. signoff/shelt.toml lists the core with its layout, so every whole-circuit bench simulates the extracted core. Its operating points are taken by Newton's method, gmin and source stepping, and where all fail by a settled 100 us transient from zero with the supply on (doc/failures/dc_operating_point.md).
 
 ## 3 Use
 

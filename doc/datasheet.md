@@ -59,30 +59,30 @@ The figures come from run R1 in the table below, which is that of the SHELT READ
 
 | Run | Command                                                   | Commit  | Use                                  |
 |-----|-----------------------------------------------------------|---------|--------------------------------------|
-| R1  | `signoff run signoff/shelt.toml`, by hand                 | fbbd1cb | every row and every plot             |
+| R1  | `signoff run signoff/shelt.toml` in `.ci/run`, clean clone | 6e33867 | every row and every plot            |
 
 The view column says what was simulated. "Extracted" is the whole circuit with the drawn core extracted with its wiring capacitance and the other blocks as schematics with estimated wire loads. "Schematic" is the bias block alone, "RTL" is the sequencer's Icarus testbench, "routed" the sequencer's netlist from the OpenROAD flow with its extracted wiring capacitance, and "model" the Verilog-A model fitted at each corner. Typical figures are taken at tt, and minimum and maximum over the three corners. Only the DC transfer row also includes the mismatch samples. Where a row is itself a worst over input currents, mismatch samples or loops, R1 recorded only that worst, so the typical column gives the worst at tt and the maximum the worst over the corners. The table below gives the characteristics.
 
 | Parameter                    | Condition                                                 | Min   | Typ            | Max   | Unit         | Limit      | View      | Run    | State   |
 |------------------------------|-----------------------------------------------------------|-------|----------------|-------|--------------|------------|-----------|--------|---------|
-| DC transfer error            | 200 nA to 50 uA, worst of nominal and 16 mismatch samples |       | 9.3            | 12.1  | % of reading | 15 max     | extracted | R1     | met     |
+| DC transfer error            | 200 nA to 50 uA, worst of nominal and 16 mismatch samples |       | 9.7            | 10.3  | % of reading | 15 max     | extracted | R1     | met     |
 | Sense node error             | 200 nA to 50 uA, from 0.4 V, nominal worst at tt, slow and fast; mismatch moves it several times further and is not included |       | 2.1            | 5.0   | mV           | 25 max     | extracted | R1     | met     |
 | Cutoff frequency, -3 dB      | 1 to 30 uA                                                | 0.749 | 0.913 to 0.975 | 1.226 | MHz          | 0.7 to 1.3 | extracted | R1     | met     |
 | Cutoff shift                 | 1 to 30 uA, (highest - lowest) / lowest                   |       | 6.8            | 6.8   | %            | 15 max     | extracted | R1     | met     |
 | Cutoff at slow, 1.08 V, 85 C | 1 to 30 uA, the crossing where X is lowest                | 0.738 |                | 0.783 | MHz          | 0.7 to 1.3 | extracted | R1     | met     |
 | Cutoff shift at slow, 1.08 V, 85 C | 1 to 30 uA                                       |       |                | 6.1   | %            | 15 max     | extracted | R1     | met     |
-| Peaking of the response      | 200 nA to 30 uA, against the gain at 10 kHz               |       | 1.63           | 1.95  | dB           | 0.5 max    | extracted | R1     | not met |
+| Peaking of the response      | 200 nA to 30 uA, against the gain at 10 kHz               |       | 1.62           | 1.95  | dB           | 0.5 max    | extracted | R1     | not met |
 | Input-referred noise         | 1 kHz to 1 MHz at 1 uA, .noise estimate in READY          | 2.65  | 3.34           | 4.03  | nA rms       | 3 max      | extracted | R1     | not met |
-| Gain error at 100 kHz        | 10 uA with 50 % modulation, after READY                   |       | 0.66           | 3.4   | %            | 15 max     | extracted | R1     | met     |
+| Gain error at 100 kHz        | 10 uA with 50 % modulation, after READY                   |       | 0.67           | 3.4   | %            | 15 max     | extracted | R1     | met     |
 | Power-down to READY          | 10 uA                                                     |       | 4.85           | 4.85  | us           | 5 max      | extracted | R1     | met     |
-| Output error at READY        | 10 uA, against the final output                           |       | 0.24           | 0.53  | %            | 2 max      | extracted | R1     | met     |
-| Output error at READY        | 200 nA, against the final output, at tt, slow and fast only |       | 0.86           | 3.78  | %            | 2 max      | extracted | R1     | not met |
-| Output error at READY        | 50 uA, against the final output                           |       | 0.26           | 0.66  | %            | 2 max      | extracted | R1     | met     |
+| Output error at READY        | 10 uA, against the final output                           |       | 0.25           | 0.54  | %            | 2 max      | extracted | R1     | met     |
+| Output error at READY        | 200 nA, against the final output, at tt, slow and fast only |       | 0.88           | 3.81  | %            | 2 max      | extracted | R1     | not met |
+| Output error at READY        | 50 uA, against the final output                           |       | 0.27           | 0.67  | %            | 2 max      | extracted | R1     | met     |
 | Output after a starved start | 15 us after start, worst of 200 nA, 1 uA and 50 uA        |       | 2.3            | 4.8   | %            | 15 max     | extracted | R1     | met     |
 | Supply current               | 10 uA, tt only                                            |       | 246            |       | uA           | 450 max    | extracted, routed | R1 | met |
 | Power-down current           | fast corner only, clock running, input current excluded   |       |                | 3.54  | uA           | 5 max      | extracted, routed | R1 | met |
-| Phase margin                 | lowest of every loop, 200 nA and 50 uA                    | 56.7  | 58.9           |       | deg          | 45 min     | extracted | R1     | met     |
-| Bias start-up                | enable to reference current within 2 % of final           |       | 1.15           | 1.27  | us           | 1.5 max    | schematic | R1     | met     |
+| Phase margin                 | lowest of every loop, 200 nA and 50 uA                    | 56.7  | 58.8           |       | deg          | 45 min     | extracted | R1     | met     |
+| Bias start-up                | enable to reference current within 2 % of final           |       | 1.14           | 1.27  | us           | 1.5 max    | schematic | R1     | met     |
 | Sequencer testbench          | failed checks and unknown outputs after reset, Icarus     |       | 0, 0           |       |              | 0, 0       | RTL       | R1     | met     |
 | Sequencer setup slack        | flow's slow and fast corners, 5 % derate, 10 MHz          | 78.78 | 79.52          |       | ns           | 0 min      | routed    | R1     | met     |
 | Sequencer hold slack         | flow's slow and fast corners, 5 % derate                  | 0.080 | 0.175          |       | ns           | 0 min      | routed    | R1     | met     |
@@ -100,8 +100,8 @@ The rows in the table below are not met. Each stands in the project's pending li
 |------------------------------------|---------------------------|--------|---------------------------------------------------------------------------------------------------------------------------|
 | Input-referred noise               | 3.34 / 4.03 / 2.65 nA     | 3 nA   | after five recorded attempts the rest is spread over the elements, so filtering more bias lines cannot reach 3 nA at slow |
 | Input-referred noise, stretch goal | 3.34 / 4.03 / 2.65 nA     | 1.5 nA | as above, printed only                                                                                                    |
-| Peaking of the response            | 1.63 / 1.47 / 1.95 dB     | 0.5 dB | mostly the level shifts' 4 MHz bandwidth, about 0.4 dB from the conveyor's common gate                                    |
-| Output error at READY, 200 nA      | 0.86 / 3.78 / 1.30 %      | 2 %    | READY falls on a ring that the level shifts' late release from their parking starts in the precharge. At the slow process, 1.32 V and 0 C the output is still far from its final value when READY rises and settles about 3 us later, so the row fails there by far more than at slow |
+| Peaking of the response            | 1.62 / 1.47 / 1.95 dB     | 0.5 dB | mostly the level shifts' 4 MHz bandwidth, about 0.4 dB from the conveyor's common gate                                    |
+| Output error at READY, 200 nA      | 0.88 / 3.81 / 1.30 %      | 2 %    | READY falls on a ring that the level shifts' late release from their parking starts in the precharge. At the slow process, 1.32 V and 0 C the output is still far from its final value when READY rises and settles about 3 us later, so the row fails there by far more than at slow |
 
 The worst peaking is at 200 nA. The sequencer's share of the power-down current, a budget of the design of 0.5 uA, is 0.001 to 0.48 uA at the six crossed corners of runs/crossed.txt (`make crossed`, routed netlist), and the power-down current of the whole IP meets its limit.
 
