@@ -51,18 +51,21 @@ te_run {
     # -----------------------------------------------------------------------
     # n-well ring A+0.6 to A+2.1, n-tap ring at A+0.95, buried n-layer to A+1.6
     # (as in shelt_te_int.tcl); the ring's top 3.0 under the VDD well
-    set y [expr {$wellbottom - 3.0 - 2.1 - 1.02}]
+    # second p-well tap above the gate strip, on SF: the 20 um fingers reach
+    # beyond 20 um of the tap under the row (LU.b). Its contact starts 0.65
+    # over the diffusion (M1.e, M2.e to the gate strip), its diffusion ends
+    # 0.37 higher.
+    set tapgap 0.65
+    set taprise [expr {$tapgap + 0.37}]
+    set y [expr {$wellbottom - 3.0 - 2.1 - $taprise}]
     set rf [mos sg13_lv_nmos mf   0 $y    20   1    4   VDD B  SF  SF]
     lassign $rf ax0 ay0 ax1 ay1
-
-    # second p-well tap above the gate strip, on SF: the 20 um fingers reach
-    # beyond 20 um of the tap under the row (LU.b)
-    set ty [expr {$ay1 + 0.65}]
+    set ty [expr {$ay1 + $tapgap}]
     tap psc [expr {$ax0 + 0.1}] $ty [expr {$ax1 - 0.6}] [expr {$ty + 0.3}]
     rect m1   [expr {$ax0 + 0.04}] [expr {$ty - 0.06}] [expr {$ax1 + 0.1}] [expr {$ty + 0.36}]
     rect via1 [expr {$ax1 - 0.3}] [expr {$ty - 0.05}] [expr {$ax1 + 0.1}] [expr {$ty + 0.35}]
     to_bus SF [expr {$ax1 - 0.3}] [expr {$ty - 0.05}] [expr {$ty + 0.35}]
-    set ay1 [expr {$ty + 0.37}]
+    set ay1 [expr {$ay1 + $taprise}]
     proc grown {d} {
         upvar ax0 ax0 ay0 ay0 ax1 ax1 ay1 ay1
         return [list [expr {$ax0 - $d}] [expr {$ay0 - $d}] [expr {$ax1 + $d}] [expr {$ay1 + $d}]]
